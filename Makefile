@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TONE_RUN := build/signoff/ascivo.sim.tone/spec/tone/tt
+
+.PHONY: all netlists record test unit signoff pending clean
+
+all: netlists
+
+netlists: ip/coupling_caps.spice
+
+ip/coupling_caps.spice: scripts/gen_coupling_caps.py
+	$(PYTHON) scripts/gen_coupling_caps.py
+
+# recorded tone at tt, with a plot of the output
+record: netlists
+	signoff sim signoff/ascivo.toml tone --corner tt
+	$(PYTHON) scripts/plot_tone.py $(TONE_RUN)/tone_out.txt build/tone_tt.png
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build spec

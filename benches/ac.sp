@@ -1,0 +1,61 @@
+Ascivo ac: differential gain, high-pass and low-pass corners
+.include ../ip/ecg_channel.spice
+.include fixture.spice
+
+* SPICE ground sits near vref (vshift above vss), from the reference's simulated tracking of vdd
+.param vshift={0.449 + 0.74*(vdd - 1.2)}
+vss vss 0 {-vshift}
+vdd vdd vss {vdd}
+vbody body vss {vdd/2}
+vsp skp body dc 0.15 ac 0.5
+vsn skn body dc -0.15 ac 0.5 180
+xep skp inp electrode
+xen skn inn electrode
+xbias ibias vss bias_source
+xdut vdd vss inp inn out ibias ecg_channel
+xload out vss sampling_load
+
+.control
+op
+let vref = v(xdut.vref)
+let vref_v = vref - v(vss)
+let ix = @n.xdut.xota.xmb.nsg13_lv_pmos[ids] / (@n.xdut.xota.xm0.nsg13_lv_pmos[ids] - @n.xdut.xota.xmbr.nsg13_lv_pmos[ids])
+let opok = (abs(v(xdut.gp) - vref) lt 0.05) and (abs(v(xdut.gn) - vref) lt 0.05) and (abs(v(out) - vref) lt 0.05) and (ix gt 0.27) and (ix lt 0.33)
+let tail = @n.xdut.xota.xm0.nsg13_lv_pmos[ids]
+set tail_op = $&tail
+echo "vref_v = $&vref_v"
+echo "x = $&ix"
+if opok
+  set op_good
+end
+reset
+
+ac dec 20 10u 1meg
+let tail_drift = abs(@n.xdut.xota.xm0.nsg13_lv_pmos[ids] / $tail_op - 1)
+if tail_drift gt 0.01
+  unset op_good
+end
+let gain = db(v(out) / (v(skp) - v(skn)))
+meas ac g10 find gain at=10
+let g3 = g10 - 3
+let f_hp = 0
+let f_lp = 0
+meas ac f_hp when gain=$&g3 rise=1
+meas ac f_lp when gain=$&g3 fall=last
+if $?op_good
+  echo "gain_db = $&g10"
+  if f_hp gt 0
+    echo "f_hp_hz = $&f_hp"
+  else
+    echo "high-pass corner below 10 uHz, outside the sweep"
+  end
+  if f_lp gt 0
+    echo "f_lp_hz = $&f_lp"
+  else
+    echo "low-pass corner above 1 MHz, outside the sweep"
+  end
+else
+  echo "operating point off: gp, gn or out more than 50 mV from vref, or x outside 0.27 to 0.33"
+end
+.endc
+.end

@@ -1,0 +1,64 @@
+Ascivo cmrr: differential and common-mode gain at 50 Hz
+.include ../ip/ecg_channel.spice
+.include fixture.spice
+
+* SPICE ground sits near vref (vshift above vss), from the reference's simulated tracking of vdd
+.param vshift={0.449 + 0.74*(vdd - 1.2)}
+vss vss 0 {-vshift}
+vdd vdd vss {vdd}
+.param dm=1 cm=0
+vbody body vss dc {vdd/2} ac {cm}
+vsp skp body dc 0.15 ac {dm/2}
+vsn skn body dc -0.15 ac {dm/2} 180
+xep skp inp electrode
+xen skn inn electrode
+xbias ibias vss bias_source
+xdut vdd vss inp inn out ibias ecg_channel
+xload out vss sampling_load
+
+.control
+op
+let vref = v(xdut.vref)
+let vref_v = vref - v(vss)
+let ix = @n.xdut.xota.xmb.nsg13_lv_pmos[ids] / (@n.xdut.xota.xm0.nsg13_lv_pmos[ids] - @n.xdut.xota.xmbr.nsg13_lv_pmos[ids])
+let opok = (abs(v(xdut.gp) - vref) lt 0.05) and (abs(v(xdut.gn) - vref) lt 0.05) and (abs(v(out) - vref) lt 0.05) and (ix gt 0.27) and (ix lt 0.33)
+let tail = @n.xdut.xota.xm0.nsg13_lv_pmos[ids]
+set tail_op = $&tail
+echo "vref_v = $&vref_v"
+echo "x = $&ix"
+if opok
+  set op_good
+end
+reset
+
+* differential run, 1 V between the electrodes
+ac lin 1 50 50
+let tail_drift = abs(@n.xdut.xota.xm0.nsg13_lv_pmos[ids] / $tail_op - 1)
+if tail_drift gt 0.01
+  unset op_good
+end
+let gain = abs(v(out))
+set dm_gain = $&gain
+
+* common-mode run, 1 V on the body
+alterparam dm = 0
+alterparam cm = 1
+reset
+ac lin 1 50 50
+let tail_drift = abs(@n.xdut.xota.xm0.nsg13_lv_pmos[ids] / $tail_op - 1)
+if tail_drift gt 0.01
+  unset op_good
+end
+let cm_gain = abs(v(out))
+let ratio = 20 * log10($dm_gain / cm_gain)
+let dm_db = 20 * log10($dm_gain)
+let cm_db = 20 * log10(cm_gain)
+echo "dm_gain_db = $&dm_db"
+echo "cm_gain_db = $&cm_db"
+if $?op_good
+  echo "cmrr_db = $&ratio"
+else
+  echo "operating point off: gp, gn or out more than 50 mV from vref, or x outside 0.27 to 0.33"
+end
+.endc
+.end

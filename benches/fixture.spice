@@ -1,0 +1,30 @@
+* ELECTRODE, 10 KOHM AND 47 NF A SIDE
+.subckt electrode skin pin
+r1 skin pin 10k
+c1 skin pin 47n
+.ends
+
+* BIAS CURRENT, 1 UA DRAWN OUT OF IBIAS
+.subckt bias_source ibias vss
+i1 ibias vss 1u
+r1 ibias vss 100meg
+c1 ibias vss 1p
+.ends
+
+* SAMPLING LOAD, 5 PF
+.subckt sampling_load out vss
+x1 out vss cap_cmim w=57.7u l=57.7u
+.ends
+
+* ELECTRODE WITH A NOISELESS RESISTOR
+.subckt electrode_quiet skin pin
+r1 skin pin 10k noisy=0
+c1 skin pin 47n
+.ends
+
+* CONVERGENCE
+* The input nodes hang on TOhm pseudo-resistors and thick-oxide gates with 15 Ohm gate
+* resistors. Roundoff in those resistors' currents scales with the node voltage, so the decks
+* put SPICE ground at vref's level, and each analysis runs after a reset so that it starts
+* from scratch and lands on the operating point that the deck checked.
+.options vntol=1e-3

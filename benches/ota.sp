@@ -1,0 +1,60 @@
+Ascivo ota: FVS split and output-branch current at vref and vref +- 50 mV, input leakage
+.include fixture.spice
+
+vdd vdd 0 {vdd}
+xbias ibias 0 bias_source
+xcbias vdd 0 ibias vbp vcn vcp vbn cascode_bias
+xcref vdd 0 vbn vref ref_follower
+
+* OTA IN UNITY GAIN, INPUT AT VREF PLUS VCM
+vcm inp vref dc 0
+vfb out inn dc 0
+xota vdd 0 inp inn out vbp vcn vcp vbn trfc_ota
+xload out 0 sampling_load
+
+* PSEUDO-RESISTOR AT ZERO BIAS, ITS HIGH-IMPEDANCE END HELD BY A SOURCE
+vpr pra vref dc 0
+xpr pra vref pseudo_res
+
+.control
+save all @n.xota.xmb.nsg13_lv_pmos[ids] @n.xota.xm0.nsg13_lv_pmos[ids] @n.xota.xmbr.nsg13_lv_pmos[ids] @n.xota.xm5.nsg13_lv_nmos[ids] @n.xota.xm6.nsg13_lv_nmos[ids]
+dc vcm -0.05 0.05 0.05
+let ix = @n.xota.xmb.nsg13_lv_pmos[ids] / (@n.xota.xm0.nsg13_lv_pmos[ids] - @n.xota.xmbr.nsg13_lv_pmos[ids])
+let branch = 1e9 * @n.xota.xm5.nsg13_lv_nmos[ids]
+let branch_other = 1e9 * @n.xota.xm6.nsg13_lv_nmos[ids]
+let follow = abs(v(out) - v(inp))
+let x_min = vecmin(ix)
+let x_max = vecmax(ix)
+let branch_min = vecmin(branch)
+let branch_max = vecmax(branch)
+let follow_max = 1e3 * vecmax(follow)
+let x_mid = ix[1]
+let branch_mid = branch[1]
+let vref_mid = v(vref)[1]
+let tail_mid = v(xota.t)[1]
+let folding_mid = v(xota.x1)[1]
+echo "vref_v = $&vref_mid"
+echo "tail_v = $&tail_mid"
+echo "folding_v = $&folding_mid"
+echo "x = $&x_mid"
+echo "x_min = $&x_min"
+echo "x_max = $&x_max"
+echo "branch_na = $&branch_mid"
+echo "branch_max_na = $&branch_max"
+echo "follow_error_mv = $&follow_max"
+if follow_max lt 5
+  echo "branch_min_na = $&branch_min"
+else
+  echo "OTA output does not follow its input within 5 mV"
+end
+
+* LEAKAGE INTO THE INPUT NODES AT VREF
+op
+let gate_leak = 1e15 * abs(i(vcm))
+let pr_leak = 1e15 * abs(i(vpr))
+let gp_leak = gate_leak + pr_leak
+echo "gate_leak_fa = $&gate_leak"
+echo "pseudo_res_leak_fa = $&pr_leak"
+echo "leak_fa = $&gp_leak"
+.endc
+.end

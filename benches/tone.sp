@@ -1,0 +1,68 @@
+Ascivo tone: 1 mV, 10 Hz differential input through the electrodes, 5 pF load
+.include ../ip/ecg_channel.spice
+.include fixture.spice
+
+* SPICE ground sits near vref (vshift above vss), from the reference's simulated tracking of vdd
+.param vshift={0.449 + 0.74*(vdd - 1.2)}
+vss vss 0 {-vshift}
+vdd vdd vss {vdd}
+vbody body vss {vdd/2}
+vsp skp body dc 0.15 sin(0.15 0.5m 10)
+vsn skn body dc -0.15 sin(-0.15 -0.5m 10)
+xep skp inp electrode
+xen skn inn electrode
+xbias ibias vss bias_source
+xdut vdd vss inp inn out ibias ecg_channel
+xload out vss sampling_load
+
+.options method=gear
+.control
+op
+let vref = v(xdut.vref)
+let vref_v = vref - v(vss)
+let ix = @n.xdut.xota.xmb.nsg13_lv_pmos[ids] / (@n.xdut.xota.xm0.nsg13_lv_pmos[ids] - @n.xdut.xota.xmbr.nsg13_lv_pmos[ids])
+let opok = (abs(v(xdut.gp) - vref) lt 0.05) and (abs(v(xdut.gn) - vref) lt 0.05) and (abs(v(out) - vref) lt 0.05) and (ix gt 0.27) and (ix lt 0.33)
+let tail = @n.xdut.xota.xm0.nsg13_lv_pmos[ids]
+set tail_op = $&tail
+echo "vref_v = $&vref_v"
+echo "x = $&ix"
+if opok
+  set op_good
+end
+reset
+
+* four cycles from the DC point, the last two measured
+tran 0.1m 0.4 0 0.1m
+let start_off = abs(v(xdut.gp)[0] - v(xdut.vref)[0]) + abs(v(xdut.gn)[0] - v(xdut.vref)[0])
+if start_off gt 0.05
+  unset op_good
+end
+let tail_v = v(xdut.xota.t)[0] - v(vss)[0]
+let folding_v = v(xdut.xota.x2)[0] - v(vss)[0]
+echo "tail_v = $&tail_v"
+echo "folding_v = $&folding_v"
+let vin = v(skp) - v(skn)
+let out_abs = v(out) - v(vss)
+wrdata tone_out.txt out_abs vin
+let sin_ref = sin(2*pi*10*time)
+let cos_ref = cos(2*pi*10*time)
+let out_s = v(out) * sin_ref
+let out_c = v(out) * cos_ref
+let in_s = vin * sin_ref
+let in_c = vin * cos_ref
+meas tran out_sin integ out_s from=0.2 to=0.4
+meas tran out_cos integ out_c from=0.2 to=0.4
+meas tran in_sin integ in_s from=0.2 to=0.4
+meas tran in_cos integ in_c from=0.2 to=0.4
+meas tran out_low min out_abs from=0.2 to=0.4
+meas tran out_high max out_abs from=0.2 to=0.4
+let gain = 20*log10(sqrt(out_sin^2 + out_cos^2) / sqrt(in_sin^2 + in_cos^2))
+echo "out_min_v = $&out_low"
+echo "out_max_v = $&out_high"
+if $?op_good
+  echo "gain_db = $&gain"
+else
+  echo "operating point off: gp, gn or out more than 50 mV from vref, or x outside 0.27 to 0.33"
+end
+.endc
+.end

@@ -1,0 +1,8 @@
+.subckt ecg_channel vdd vss inp inn out ibias
+xbias vdd vss ibias vbp vcn vcp vbn cascode_bias
+xref vdd vss vbn vref ref_follower
+xcaps inp inn gp gn out vref coupling_caps
+xprp gp vref pseudo_res
+xprn gn out pseudo_res
+xota vdd vss gp gn out vbp vcn vcp vbn trfc_ota
+.ends

@@ -1,0 +1,74 @@
+# Design failures
+
+Each failure met while designing the channel, with its cause and the fix. Figures come from
+single-block or channel runs on the schematic.
+
+## Recycling mirrors in thin-oxide NMOS lost the gain
+The first cut used sg13_lv_nmos mirrors (W/L 0.5, four devices of 10 um in series). The open-loop
+gain was 56 to 59 dB, which costs about 1 dB of closed-loop gain.
+- Cause: the lv NMOS has a threshold near 0.1 V at fast_hot. In weak inversion its Vgs (0.06 V)
+  lies below the folding node (0.11 V), so the M11 cascode cannot hold the diode's drain at x1.
+  Sized for moderate inversion instead, the mirrors sat in triode at x1 and their output
+  resistance fell to about 100 kOhm.
+- Fix: the four recycling-mirror devices are sg13_hv_nmos. Their Vgs of 0.44 to 0.61 V in weak
+  inversion clears x1 plus M11, and their Early voltage is about 60 times higher. In an open-loop
+  run with bench bias (x1 at 0.15 V) the gain went to 85 to 87 dB.
+
+## The FVS did not split the tail
+With MB at 7 units of MBR, x was 0.23 and the output branches carried no current.
+- Cause: with equal input devices MB sees only 20 to 30 mV, so it works in triode and passes
+  about three quarters of its saturated current.
+- Fix: MB grew to 15 units. The triode operation turned out to help, because a rising x lowers
+  MB's drain-source voltage, so x stays at 0.30 within 0.005 at every corner.
+
+## Input pair ran out of headroom at slow_cold
+With W/L 350 the inner pair needed 0.64 V of Vsg at slow_cold. With vref at 0.36 V, a common mode
+50 mV above vref left the tail in triode and the OTA stopped following its input.
+- Fix: W/L 1400 at the same area (W 1400 um, L 1 um). Vsg fell to 0.58 V and the tail keeps
+  0.14 V at slow_cold.
+
+## Capacitor plate resistors biased the input nodes
+With the top plates (PLUS) of the input capacitors on gp and gn, the operating point put gp 90 mV
+below vref.
+- Cause: cap_cmim has a 55 mOhm plate resistor at PLUS. Its DC current is pure roundoff, about
+  1 fA a unit, and 100 units drive a TOhm node.
+- Fix: every MINUS plate faces gp or gn (scripts/gen_coupling_caps.py).
+
+## Thin-oxide pseudo-resistors were too leaky at fast_hot
+A stack of eight pairs of sg13_lv_pmos (W 0.15 um, L 10 um) reached only 0.10 TOhm at fast_hot, a
+high-pass corner of 7.7 Hz.
+- Cause: each device passes 0.9 pA at Vgs = 0 at fast_hot, and every inner p+ node of the stack
+  adds a junction shunt to the well, so R saturates near 0.12 TOhm whatever the pair count.
+- Fix: the pseudo-resistor is one back-to-back pair of sg13_hv_pmos. To keep its corner below
+  0.7 Hz at fast_hot, Cin and Cf grew to 30 pF and 300 fF (ratio still 100).
+
+## Two thick-oxide pairs did not converge at slow_cold
+Two pairs in series gave more margin on the high-pass corner, but the operating point failed at
+slow_cold.
+- Cause: the pair stack reaches 1.6 POhm there, and Newton stalls on the input nodes. A node
+  held by one pair and tied to a capacitor through 1 kOhm converged, while the same node tied
+  through 1 Ohm did not, which points at the 15 Ohm gate resistors of the thick-oxide input
+  devices: their roundoff currents are no longer small against the node's conductance.
+- Fix: one pair. Benches also place SPICE ground near vref, which shrinks that roundoff, and run
+  every analysis after a reset, so that it lands on the operating point the deck checked.
+
+## Repeated operating points disagreed
+In one deck a first `op` converged and the `op` inside the next analysis did not, so a figure
+could rest on an unchecked operating point.
+- Fix: every deck resets the circuit before each analysis, checks the analysis's tail current
+  against the checked operating point, and prints no figure when either check fails.
+
+## Still open
+At slow_cold, 6 of 30 mismatch samples of the CMRR bench reach no operating point: there a
+pseudo-resistor passes 1e15 to 1e16 Ohm. The nominal resistance there already gives a small-signal
+time constant of 240 s with Cf. Both point to a pseudo-resistor whose resistance tracks a bias current, which is
+not built yet (signoff/pending).
+
+## Bias network and reference (block benches)
+- A plain NMOS diode for vbn gave units of 0.21 to 0.26 uA, because the lv NMOS current rises 4 to
+  6 % per 0.1 V of drain voltage. Fix: the reference current splits between a diode and a unit
+  whose drain sits on vcp, and the second part is copied back (xmz).
+- The vbn reference hung for more than 300 us at slow_cold during power-up, because every path into
+  vbn passed a PMOS cascode gated by vcp, which sits near vdd while no current flows. Fix: xmst,
+  a start-up path that carries 35 pA in operation.
+- The reference's first divider units drew 0.53 uA at tt. Fix: longer units, 0.50 uA.
