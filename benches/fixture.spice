@@ -26,5 +26,7 @@ c1 skin pin 47n
 * The input nodes hang on TOhm pseudo-resistors and thick-oxide gates with 15 Ohm gate
 * resistors. Roundoff in those resistors' currents scales with the node voltage, so the decks
 * put SPICE ground at vref's level, and each analysis runs after a reset so that it starts
-* from scratch and lands on the operating point that the deck checked.
-.options vntol=1e-3
+* from scratch and lands on the operating point that the deck checked. With the default gmin of
+* 1e-12 S, Newton stalls at slow_cold once a pseudo-resistor passes 1e15 Ohm; at 1e-15 S it
+* converges, and the nominal figures move by less than 0.1 %.
+.options vntol=1e-3 gmin=1e-15

@@ -48,7 +48,7 @@ from ``signoff run signoff/ascivo.toml`` on the schematic unless the row says ot
        analysis, compares the analysis's tail current with the checked point, and prints no figure
        when a check fails
      - the check in every channel deck
-     - all nominal runs pass the check; 6 of 30 slow_cold CMRR samples fail it (pending)
+     - every run passes the check, mismatch samples included
    * - G5
      - A divider with a diode replica and k = 1/3 puts vref at 0.22 V at slow_cold and clips the
        output
@@ -86,10 +86,10 @@ from ``signoff run signoff/ascivo.toml`` on the schematic unless the row says ot
      - Above about 1e15 Ohm at an input node, ngspice's Newton stalls on the roundoff of the
        thick-oxide gate resistors, so benches at slow_cold fail to find an operating point
      - medium
-     - one pseudo-resistor pair; SPICE ground near vref in every deck; a corner-tracking
-       pseudo-resistor is still to come
+     - one pseudo-resistor pair; SPICE ground near vref in every deck; gmin 1e-15 S, which moves
+       the nominal figures by less than 0.1 %
      - cmrr row with 30 samples at slow_cold
-     - 6 of 30 samples without an operating point (pending)
+     - 30 of 30 samples converge, worst CMRR 76.5 dB
    * - S1
      - At slow_cold the pseudo-resistor time constant is hundreds of seconds, so after power-up or
        a 300 mV electrode step the output clips for minutes, and no row sees it

@@ -58,11 +58,24 @@ could rest on an unchecked operating point.
 - Fix: every deck resets the circuit before each analysis, checks the analysis's tail current
   against the checked operating point, and prints no figure when either check fails.
 
+## Mismatch samples at slow_cold found no operating point
+With the fixes above, 6 of 30 CMRR samples at slow_cold still ended in ngspice's transient
+fallback, and the deck printed no figure for them.
+- Cause: in those samples a pseudo-resistor passes 1e15 to 1e16 Ohm. Stepping a bench resistor
+  across it from 1 GOhm upwards, from one converged point to the next, held the solution up to
+  1e15 Ohm and lost it at 1e16 Ohm.
+- Fix: gmin 1e-15 S instead of ngspice's default 1e-12 S. All 30 samples converge, and the nominal
+  figures of every bench move by less than 0.1 %.
+
 ## Still open
-At slow_cold, 6 of 30 mismatch samples of the CMRR bench reach no operating point: there a
-pseudo-resistor passes 1e15 to 1e16 Ohm. The nominal resistance there already gives a small-signal
-time constant of 240 s with Cf. Both point to a pseudo-resistor whose resistance tracks a bias current, which is
-not built yet (signoff/pending).
+The nominal pseudo-resistance at slow_cold gives a small-signal time constant of 240 s with Cf, so
+the output needs minutes after power-up or an electrode step. At tt, a 20 s transient with a 1 ms
+step limit passed a 300 mV electrode step: the output fell to 9 mV above vss and had not come
+back within 10 mV of vref 19 s later. Longer runs, and runs with longer steps, a PWL edge or a
+smooth tanh edge, stop with "timestep too small" at node inp as the step begins, so no recovery
+time has been measured at any corner. A
+pseudo-resistor whose resistance tracks a bias current, or a fast-settling path, is not built yet
+(signoff/pending).
 
 ## Bias network and reference (block benches)
 - A plain NMOS diode for vbn gave units of 0.21 to 0.26 uA, because the lv NMOS current rises 4 to
