@@ -1,6 +1,7 @@
 Ascivo ac: differential gain, high-pass and low-pass corners
 .include ../ip/ecg_channel.spice
 .include fixture.spice
+.include operating_point.spice
 
 * SPICE ground sits near vref (vshift above vss), from the reference's simulated tracking of vdd
 .param vshift={0.449 + 0.74*(vdd - 1.2)}
@@ -16,20 +17,6 @@ xdut vdd vss inp inn out ibias ecg_channel
 xload out vss sampling_load
 
 .control
-op
-let vref = v(xdut.vref)
-let vref_v = vref - v(vss)
-let ix = @n.xdut.xota.xmb.nsg13_lv_pmos[ids] / (@n.xdut.xota.xm0.nsg13_lv_pmos[ids] - @n.xdut.xota.xmbr.nsg13_lv_pmos[ids])
-let opok = (abs(v(xdut.gp) - vref) lt 0.05) and (abs(v(xdut.gn) - vref) lt 0.05) and (abs(v(out) - vref) lt 0.05) and (ix gt 0.27) and (ix lt 0.33)
-let tail = @n.xdut.xota.xm0.nsg13_lv_pmos[ids]
-set tail_op = $&tail
-echo "vref_v = $&vref_v"
-echo "x = $&ix"
-if opok
-  set op_good
-end
-reset
-
 ac dec 20 10u 1meg
 let tail_drift = abs(@n.xdut.xota.xm0.nsg13_lv_pmos[ids] / $tail_op - 1)
 if tail_drift gt 0.01

@@ -1,6 +1,7 @@
 Ascivo noise: input-referred noise from 10 mHz to 100 kHz, electrode resistors noiseless
 .include ../ip/ecg_channel.spice
 .include fixture.spice
+.include operating_point.spice
 
 * SPICE ground sits near vref (vshift above vss), from the reference's simulated tracking of vdd
 .param vshift={0.449 + 0.74*(vdd - 1.2)}
@@ -16,28 +17,14 @@ xdut vdd vss inp inn out ibias ecg_channel
 xload out vss sampling_load
 
 .control
-op
-let vref = v(xdut.vref)
-let vref_v = vref - v(vss)
-let ix = @n.xdut.xota.xmb.nsg13_lv_pmos[ids] / (@n.xdut.xota.xm0.nsg13_lv_pmos[ids] - @n.xdut.xota.xmbr.nsg13_lv_pmos[ids])
-let opok = (abs(v(xdut.gp) - vref) lt 0.05) and (abs(v(xdut.gn) - vref) lt 0.05) and (abs(v(out) - vref) lt 0.05) and (ix gt 0.27) and (ix lt 0.33)
-let tail = @n.xdut.xota.xm0.nsg13_lv_pmos[ids]
-set tail_op = $&tail
-echo "vref_v = $&vref_v"
-echo "x = $&ix"
-let cgate = 1e12 * (@n.xdut.xota.xm1a.nsg13_hv_pmos[cgg] + @n.xdut.xota.xm1b.nsg13_hv_pmos[cgg])
-echo "input_gate_pf = $&cgate"
-if opok
-  set op_good
-end
-reset
-
 * one electrode is the input source, so inoise is the differential input-referred density
 noise v(out) vsp dec 20 10m 100k
 let tail_drift = abs(@n.xdut.xota.xm0.nsg13_lv_pmos[ids] / $tail_op - 1)
 if tail_drift gt 0.01
   unset op_good
 end
+let cgate = 1e12 * (@n.xdut.xota.xm1a.nsg13_hv_pmos[cgg] + @n.xdut.xota.xm1b.nsg13_hv_pmos[cgg])
+echo "input_gate_pf = $&cgate"
 setplot previous
 if $?op_good
   wrdata noise_spectrum.txt inoise_spectrum

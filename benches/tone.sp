@@ -1,6 +1,7 @@
 Ascivo tone: 1 mV, 10 Hz differential input through the electrodes, 5 pF load
 .include ../ip/ecg_channel.spice
 .include fixture.spice
+.include operating_point.spice
 
 * SPICE ground sits near vref (vshift above vss), from the reference's simulated tracking of vdd
 .param vshift={0.449 + 0.74*(vdd - 1.2)}
@@ -17,20 +18,6 @@ xload out vss sampling_load
 
 .options method=gear
 .control
-op
-let vref = v(xdut.vref)
-let vref_v = vref - v(vss)
-let ix = @n.xdut.xota.xmb.nsg13_lv_pmos[ids] / (@n.xdut.xota.xm0.nsg13_lv_pmos[ids] - @n.xdut.xota.xmbr.nsg13_lv_pmos[ids])
-let opok = (abs(v(xdut.gp) - vref) lt 0.05) and (abs(v(xdut.gn) - vref) lt 0.05) and (abs(v(out) - vref) lt 0.05) and (ix gt 0.27) and (ix lt 0.33)
-let tail = @n.xdut.xota.xm0.nsg13_lv_pmos[ids]
-set tail_op = $&tail
-echo "vref_v = $&vref_v"
-echo "x = $&ix"
-if opok
-  set op_good
-end
-reset
-
 * four cycles from the DC point, the last two measured
 tran 0.1m 0.4 0 0.1m
 let start_off = abs(v(xdut.gp)[0] - v(xdut.vref)[0]) + abs(v(xdut.gn)[0] - v(xdut.vref)[0])
