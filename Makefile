@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TONE_RUN := build/signoff/ascivo.sim.tone/spec/tone/tt
 
-.PHONY: all netlists record test unit signoff pending clean
+.PHONY: all netlists record recovery test unit signoff pending clean
 
 all: netlists
 
@@ -15,6 +15,10 @@ ip/coupling_caps.spice: scripts/gen_coupling_caps.py
 record: netlists
 	signoff sim signoff/ascivo.toml tone --corner tt
 	$(PYTHON) scripts/plot_tone.py $(TONE_RUN)/tone_out.txt build/tone_tt.png
+
+# 300 mV electrode step at each corner; recorded in docs/records.md, gates nothing
+recovery: netlists
+	-for corner in tt slow_cold fast_hot; do signoff sim signoff/ascivo.toml recovery --corner $$corner --samples 0; done
 
 test: unit signoff
 

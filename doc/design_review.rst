@@ -96,5 +96,7 @@ from ``signoff run signoff/ascivo.toml`` on the schematic unless the row says ot
      - high
      - none built yet; a corner-tracking pseudo-resistor or a fast-settling path at power-up and
        overload, with a bench that gates the recovery time at every corner
-     - ac bench gives the small-signal time constant 1/(2 pi f_hp); no recovery bench yet
-     - 240 s at slow_cold, 0.37 s at fast_hot (pending)
+     - ac bench (small-signal time constant 1/(2 pi f_hp)); make recovery, a 300 mV step, recorded
+       in docs/records.md and gating nothing yet
+     - 240 s and 0.37 s small-signal at slow_cold and fast_hot; 19 s after the step the output is
+       still clipped at tt and 122 mV low at fast_hot; slow_cold does not simulate (pending)

@@ -95,6 +95,7 @@ recomputed from SG13G2 simulation. The changes and their reasons:
 ## Known limits
 
 - The high-pass corner spreads from 0.00066 Hz (slow_cold) to 0.43 Hz (fast_hot), which follows the
-  off current of the pseudo-resistor. At slow_cold the output takes minutes to settle after
-  power-up or an electrode step. A corner-tracking pseudo-resistor is not built yet.
+  off current of the pseudo-resistor. After a 300 mV electrode step the output stays clipped for
+  tens of seconds even at fast_hot (docs/records.md), and for minutes at slow_cold. A
+  corner-tracking pseudo-resistor or a fast-settling path is not built yet.
 - The model of use case 3 and the drawn OTA core are not built yet.

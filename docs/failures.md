@@ -69,11 +69,11 @@ fallback, and the deck printed no figure for them.
 
 ## Still open
 The nominal pseudo-resistance at slow_cold gives a small-signal time constant of 240 s with Cf, so
-the output needs minutes after power-up or an electrode step. At tt, a 20 s transient with a 1 ms
-step limit passed a 300 mV electrode step: the output fell to 9 mV above vss and had not come
-back within 10 mV of vref 19 s later. Longer runs, and runs with longer steps, a PWL edge or a
-smooth tanh edge, stop with "timestep too small" at node inp as the step begins, so no recovery
-time has been measured at any corner. A
+the output needs minutes after power-up or an electrode step. `make recovery` (docs/records.md)
+applies a 300 mV electrode step: 19 s later the output is still clipped at tt and 122 mV below
+vref at fast_hot, because the reverse device of each pseudo-resistor pair limits the discharge
+current to its off current. At slow_cold ngspice stops with "timestep too small" at node inp as the
+step begins; runs with a smooth tanh edge or looser tolerances stopped the same way. A
 pseudo-resistor whose resistance tracks a bias current, or a fast-settling path, is not built yet
 (signoff/pending).
 
