@@ -12,7 +12,8 @@ Runs that gate no row. Each is a make target, and its results stand here, failur
 | fast_hot | 10.5 mV | 418 mV | 540 mV | recovering, 122 mV below vref 19 s after the step |
 | slow_cold | | | | ngspice stops with "timestep too small" at node inp 0.46 ms into the step |
 
-The channel cannot record for tens of seconds after an electrode is attached, even at fast_hot.
+The output stays more than 100 mV from vref for at least 19 s after an electrode is attached, at
+both corners that simulate.
 The pseudo-resistor's reverse device limits the discharge current to its off current, so the
 large-signal recovery is far slower than the small-signal time constant 1/(2 pi f_hp) (0.37 s at
 fast_hot, 240 s at slow_cold). The recovery time is open in signoff/pending.
