@@ -3,10 +3,6 @@ Ascivo cmrr: differential and common-mode gain at 50 Hz
 .include fixture.spice
 .include operating_point.spice
 
-* SPICE ground sits near vref (vshift above vss), from the reference's simulated tracking of vdd
-.param vshift={0.449 + 0.74*(vdd - 1.2)}
-vss vss 0 {-vshift}
-vdd vdd vss {vdd}
 .param dm=1 cm=0
 vbody body vss dc {vdd/2} ac {cm}
 vsp skp body dc 0.15 ac {dm/2}

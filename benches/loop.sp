@@ -3,10 +3,6 @@ Ascivo loop: loop gain of the closed channel at the OTA output, Tian's two runs
 .include fixture.spice
 .include operating_point.spice
 
-* SPICE ground sits near vref (vshift above vss), from the reference's simulated tracking of vdd
-.param vshift={0.449 + 0.74*(vdd - 1.2)}
-vss vss 0 {-vshift}
-vdd vdd vss {vdd}
 .param vinj=1 iinj=0
 vbody body vss {vdd/2}
 vsp skp body 0.15

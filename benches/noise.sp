@@ -3,10 +3,6 @@ Ascivo noise: input-referred noise from 10 mHz to 100 kHz, electrode resistors n
 .include fixture.spice
 .include operating_point.spice
 
-* SPICE ground sits near vref (vshift above vss), from the reference's simulated tracking of vdd
-.param vshift={0.449 + 0.74*(vdd - 1.2)}
-vss vss 0 {-vshift}
-vdd vdd vss {vdd}
 vbody body vss {vdd/2}
 vsp skp body dc 0.15 ac 1
 vsn skn body dc -0.15

@@ -1,3 +1,10 @@
+* SUPPLY, GROUND NEAR VREF
+* SPICE ground sits vshift above vss, from the reference's simulated tracking of vdd, so that the
+* TOhm input nodes sit near 0 V (fixture.spice, convergence).
+.param vshift={0.449 + 0.74*(vdd - 1.2)}
+vss vss 0 {-vshift}
+vdd vdd vss {vdd}
+
 * OPERATING-POINT CHECK
 * Runs before the deck's own control block. A deck prints its row figure only when op_good is
 * set, and after each analysis it compares the tail current with tail_op.

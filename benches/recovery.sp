@@ -3,10 +3,6 @@ Ascivo recovery: 300 mV electrode step from the settled point, 19 s of recording
 .include fixture.spice
 .include operating_point.spice
 
-* SPICE ground sits near vref (vshift above vss), from the reference's simulated tracking of vdd
-.param vshift={0.449 + 0.74*(vdd - 1.2)}
-vss vss 0 {-vshift}
-vdd vdd vss {vdd}
 vbody body vss {vdd/2}
 vsp skp body dc 0.15 pwl(0 0.15 1 0.15 1.01 -0.15)
 vsn skn body -0.15

@@ -3,10 +3,6 @@ Ascivo tone: 1 mV, 10 Hz differential input through the electrodes, 5 pF load
 .include fixture.spice
 .include operating_point.spice
 
-* SPICE ground sits near vref (vshift above vss), from the reference's simulated tracking of vdd
-.param vshift={0.449 + 0.74*(vdd - 1.2)}
-vss vss 0 {-vshift}
-vdd vdd vss {vdd}
 vbody body vss {vdd/2}
 vsp skp body dc 0.15 sin(0.15 0.5m 10)
 vsn skn body dc -0.15 sin(-0.15 -0.5m 10)
