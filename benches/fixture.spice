@@ -30,3 +30,8 @@ c1 skin pin 47n
 * 1e-12 S, Newton stalls at slow_cold once a pseudo-resistor passes 1e15 Ohm; at 1e-15 S it
 * converges, and the nominal figures move by less than 0.1 %.
 .options vntol=1e-3 gmin=1e-15
+
+* Transients that drive the input nodes hard (a vdd ramp from zero, an electrode step, a switch
+* closing) stop with "timestep too small" at inp under the default truncation tolerance of 7.
+* trtol=1 lets them finish.
+.options trtol=1
