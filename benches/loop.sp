@@ -21,6 +21,8 @@ xcaps inp inn gp gn fb vref coupling_caps
 xprp gp vref pseudo_res
 xprn gn fb pseudo_res
 xota vdd vss gp gn out vbp vcn vcp vbn trfc_ota
+xcwp gp vss cparasitic c=200f
+xcwn gn vss cparasitic c=200f
 vprobe out fb dc 0 ac {vinj}
 iprobe vss fb dc 0 ac {iinj}
 .ends

@@ -38,8 +38,6 @@ xm9 p1 y1 vdd vdd sg13_lv_pmos w=30u l=10u ng=3 ; 300 um2 for flicker, gm/Id 23
 xm10 p2 y1 vdd vdd sg13_lv_pmos w=30u l=10u ng=3
 
 * WIRE LOADS
-xcw1 inp vss cparasitic c=200f ; gate route and the bottom plates of Cin
-xcw2 inn vss cparasitic c=200f
 xcw3 out vss cparasitic c=20f
 xcw4 t vss cparasitic c=20f ; common-centroid tail net
 .ends
