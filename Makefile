@@ -16,7 +16,7 @@ record: netlists
 	signoff sim signoff/ascivo.toml tone --corner tt
 	$(PYTHON) scripts/plot_tone.py $(TONE_RUN)/tone_out.txt build/tone_tt.png
 
-# 300 mV electrode step at each corner; recorded in docs/records.md, gates nothing
+# 300 mV electrode step at each corner; recorded in doc/records.md, gates nothing
 recovery: netlists
 	-for corner in tt slow_cold fast_hot; do signoff sim signoff/ascivo.toml recovery --corner $$corner --samples 0; done
 

@@ -97,6 +97,6 @@ from ``signoff run signoff/ascivo.toml`` on the schematic unless the row says ot
      - none built yet; a corner-tracking pseudo-resistor or a fast-settling path at power-up and
        overload, with a bench that gates the recovery time at every corner
      - ac bench (small-signal time constant 1/(2 pi f_hp)); make recovery, a 300 mV step, recorded
-       in docs/records.md and gating nothing yet
+       in doc/records.md and gating nothing yet
      - 240 s and 0.37 s small-signal at slow_cold and fast_hot; 19 s after the step the output is
        still clipped at tt and 122 mV low at fast_hot; slow_cold does not simulate (pending)

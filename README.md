@@ -65,5 +65,4 @@ While designing, run one bench at one corner, for example
 | signoff/ | the configuration, the locked limits and the pending list |
 | model/ | the noise integrator used by the noise bench |
 | tests/ | unit tests of the project's own measurements; test inputs in tests/cases/, planted faults in tests/faults/ |
-| docs/ | datasheet, design failures, recorded runs, plots |
-| doc/ | the design review table |
+| doc/ | datasheet, design review table, design failures, recorded runs, plots |

@@ -96,7 +96,7 @@ recomputed from SG13G2 simulation. The changes and their reasons:
 
 - The high-pass corner spreads from 0.00066 Hz (slow_cold) to 0.43 Hz (fast_hot), which follows the
   off current of the pseudo-resistor. After a 300 mV electrode step the output needs more than
-  19 s to come back within 10 mV of vref, even at fast_hot (docs/records.md); at slow_cold, where the small-signal time
+  19 s to come back within 10 mV of vref, even at fast_hot (doc/records.md); at slow_cold, where the small-signal time
   constant alone is 240 s, the transient does not simulate yet. A
   corner-tracking pseudo-resistor or a fast-settling path is not built yet.
 - The model of use case 3 and the drawn OTA core are not built yet.

@@ -69,7 +69,7 @@ fallback, and the deck printed no figure for them.
 
 ## Still open
 The nominal pseudo-resistance at slow_cold gives a small-signal time constant of 240 s with Cf, so
-the output needs minutes after power-up or an electrode step. `make recovery` (docs/records.md)
+the output needs minutes after power-up or an electrode step. `make recovery` (doc/records.md)
 applies a 300 mV electrode step: 19 s later the output is still clipped at tt and 122 mV below
 vref at fast_hot, because the reverse device of each pseudo-resistor pair limits the discharge
 current to its off current. At slow_cold ngspice stops with "timestep too small" at node inp as the
