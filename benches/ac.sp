@@ -14,8 +14,7 @@ xload out vss sampling_load
 
 .control
 ac dec 20 10u 1meg
-let tail_drift = abs(@n.xdut.xota.xm0.nsg13_lv_pmos[ids] / $tail_op - 1)
-if tail_drift gt 0.01
+if moved($gp_offset_op, $gn_offset_op)
   unset op_good
 end
 let gain = db(v(out) / (v(skp) - v(skn)))
@@ -38,7 +37,7 @@ if $?op_good
     echo "low-pass corner above 1 MHz, outside the sweep"
   end
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or x outside 0.27 to 0.33"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
 end
 .endc
 .end

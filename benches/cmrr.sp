@@ -16,8 +16,7 @@ xload out vss sampling_load
 .control
 * differential run, 1 V between the electrodes
 ac lin 1 50 50
-let tail_drift = abs(@n.xdut.xota.xm0.nsg13_lv_pmos[ids] / $tail_op - 1)
-if tail_drift gt 0.01
+if moved($gp_offset_op, $gn_offset_op)
   unset op_good
 end
 let gain = abs(v(out))
@@ -28,8 +27,7 @@ alterparam dm = 0
 alterparam cm = 1
 reset
 ac lin 1 50 50
-let tail_drift = abs(@n.xdut.xota.xm0.nsg13_lv_pmos[ids] / $tail_op - 1)
-if tail_drift gt 0.01
+if moved($gp_offset_op, $gn_offset_op)
   unset op_good
 end
 let cm_gain = abs(v(out))
@@ -41,7 +39,7 @@ echo "cm_gain_db = $&cm_db"
 if $?op_good
   echo "cmrr_db = $&ratio"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or x outside 0.27 to 0.33"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
 end
 .endc
 .end

@@ -30,8 +30,7 @@ iprobe vss fb dc 0 ac {iinj}
 .control
 * voltage injection: Tv = -v(out) / v(xdut.fb)
 ac dec 20 1 10meg
-let tail_drift = abs(@n.xdut.xota.xm0.nsg13_lv_pmos[ids] / $tail_op - 1)
-if tail_drift gt 0.01
+if moved($gp_offset_op, $gn_offset_op)
   unset op_good
 end
 let tv = -v(out) / v(xdut.fb)
@@ -42,8 +41,7 @@ alterparam vinj = 0
 alterparam iinj = 1
 reset
 ac dec 20 1 10meg
-let tail_drift = abs(@n.xdut.xota.xm0.nsg13_lv_pmos[ids] / $tail_op - 1)
-if tail_drift gt 0.01
+if moved($gp_offset_op, $gn_offset_op)
   unset op_good
 end
 let ti = -i(v.xdut.vprobe) / (1 + i(v.xdut.vprobe))
@@ -59,7 +57,7 @@ if $?op_good
   echo "crossover_hz = $&f_cross"
   echo "pm_deg = $&pm"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or x outside 0.27 to 0.33"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
 end
 .endc
 .end

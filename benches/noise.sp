@@ -15,17 +15,14 @@ xload out vss sampling_load
 .control
 * one electrode is the input source, so inoise is the differential input-referred density
 noise v(out) vsp dec 20 10m 100k
-let tail_drift = abs(@n.xdut.xota.xm0.nsg13_lv_pmos[ids] / $tail_op - 1)
-if tail_drift gt 0.01
+if moved($gp_offset_op, $gn_offset_op)
   unset op_good
 end
-let cgate = 1e12 * (@n.xdut.xota.xm1a.nsg13_hv_pmos[cgg] + @n.xdut.xota.xm1b.nsg13_hv_pmos[cgg])
-echo "input_gate_pf = $&cgate"
 setplot previous
 if $?op_good
   wrdata noise_spectrum.txt inoise_spectrum
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or x outside 0.27 to 0.33"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
 end
 .endc
 .end

@@ -56,5 +56,7 @@ let gp_leak = gate_leak + pr_leak
 echo "gate_leak_fa = $&gate_leak"
 echo "pseudo_res_leak_fa = $&pr_leak"
 echo "leak_fa = $&gp_leak"
+let cgate = 1e12 * (@n.xota.xm1a.nsg13_hv_pmos[cgg] + @n.xota.xm1b.nsg13_hv_pmos[cgg])
+echo "input_gate_pf = $&cgate"
 .endc
 .end

@@ -20,9 +20,7 @@ let start_off = abs(v(xdut.gp)[0] - v(xdut.vref)[0]) + abs(v(xdut.gn)[0] - v(xdu
 if start_off gt 0.05
   unset op_good
 end
-let tail_v = v(xdut.xota.t)[0] - v(vss)[0]
 let folding_v = v(xdut.xota.x2)[0] - v(vss)[0]
-echo "tail_v = $&tail_v"
 echo "folding_v = $&folding_v"
 let vin = v(skp) - v(skn)
 let out_abs = v(out) - v(vss)
@@ -45,7 +43,7 @@ echo "out_max_v = $&out_high"
 if $?op_good
   echo "gain_db = $&gain"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or x outside 0.27 to 0.33"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
 end
 .endc
 .end
