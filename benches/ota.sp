@@ -1,4 +1,4 @@
-Ascivo ota: FVS split and output-branch current at vref and vref +- 50 mV, input leakage
+Ascivo ota: FVS split and the lesser output-branch current at vref and vref +- 50 mV, input leakage
 .include fixture.spice
 
 vdd vdd 0 {vdd}
@@ -17,15 +17,19 @@ vpr pra vref dc 0
 xpr pra vref pseudo_res
 
 .control
-save all @n.xota.xmb.nsg13_lv_pmos[ids] @n.xota.xm0.nsg13_lv_pmos[ids] @n.xota.xmbr.nsg13_lv_pmos[ids] @n.xota.xm5.nsg13_lv_nmos[ids] @n.xota.xm6.nsg13_lv_nmos[ids]
+* device roles from ota_devices.py, which finds them in the netlist in use
+save all $tail_saves $fvs_diode_saves $fvs_saves $branch_saves $output_branch_saves
 dc vcm -0.05 0.05 0.05
-let ix = @n.xota.xmb.nsg13_lv_pmos[ids] / (@n.xota.xm0.nsg13_lv_pmos[ids] - @n.xota.xmbr.nsg13_lv_pmos[ids])
-let branch = 1e9 * @n.xota.xm5.nsg13_lv_nmos[ids]
-let branch_other = 1e9 * @n.xota.xm6.nsg13_lv_nmos[ids]
+let ix = ($fvs_ids) / ($tail_ids - ($fvs_diode_ids))
+let branch = 1e9 * ($branch_ids)
+let output_branch = 1e9 * ($output_branch_ids)
 let follow = abs(v(out) - v(inp))
 let x_min = vecmin(ix)
 let x_max = vecmax(ix)
 let branch_min = vecmin(branch)
+if vecmin(output_branch) lt branch_min
+  let branch_min = vecmin(output_branch)
+end
 let branch_max = vecmax(branch)
 let follow_max = 1e3 * vecmax(follow)
 let x_mid = ix[1]
@@ -56,7 +60,7 @@ let gp_leak = gate_leak + pr_leak
 echo "gate_leak_fa = $&gate_leak"
 echo "pseudo_res_leak_fa = $&pr_leak"
 echo "leak_fa = $&gp_leak"
-let cgate = 1e12 * (@n.xota.xm1a.nsg13_hv_pmos[cgg] + @n.xota.xm1b.nsg13_hv_pmos[cgg])
+let cgate = 1e12 * ($inner_cgg + $outer_cgg)
 echo "input_gate_pf = $&cgate"
 .endc
 .end
