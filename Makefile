@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TONE_RUN := build/signoff/ascivo.sim.tone/spec/tone/tt
 
-.PHONY: all netlists record recovery test unit signoff pending clean
+.PHONY: all netlists record recovery crossings test unit signoff pending clean
 
 all: netlists
 
@@ -19,6 +19,14 @@ record: netlists
 # 300 mV electrode step at each corner; recorded in doc/records.md, gates nothing
 recovery: netlists
 	-for corner in tt slow_cold fast_hot; do signoff sim signoff/ascivo.toml recovery --corner $$corner --samples 0; done
+
+# each block's shortest benches at the crossings of the specification's ranges; recorded in
+# doc/records.md, gates nothing
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ff_passives_wcs,ss_passives_bcs
+CROSSING_BENCHES := ota ac loop tone noise cmrr
+
+crossings: netlists
+	signoff sim crossings/ascivo.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
 
 test: unit signoff
 
