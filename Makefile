@@ -20,6 +20,11 @@ record: netlists
 recovery: netlists
 	-for corner in tt slow_cold fast_hot; do signoff sim signoff/ascivo.toml recovery --corner $$corner --samples 0; done
 
+# own count of LU.b and the wide-line spaces on the drawn OTA
+.PHONY: rules
+rules:
+	$(PYTHON) layout/check_rules.py build/layout/trfc_ota.gds trfc_ota
+
 test: unit signoff
 
 unit:
