@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TONE_RUN := build/signoff/ascivo.sim.tone/spec/tone/tt
 
-.PHONY: all netlists record recovery crossings test unit signoff pending clean
+.PHONY: all netlists record recovery crossings rules test unit signoff pending clean
 
 all: netlists
 
@@ -27,6 +27,10 @@ CROSSING_BENCHES := ota ac loop tone noise cmrr
 
 crossings: netlists
 	signoff sim crossings/ascivo.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
+
+# own count of LU.b and the wide-line spaces on the drawn OTA
+rules:
+	$(PYTHON) layout/check_rules.py build/layout/trfc_ota.gds trfc_ota
 
 test: unit signoff
 
