@@ -67,6 +67,25 @@ fallback, and the deck printed no figure for them.
 - Fix: gmin 1e-15 S instead of ngspice's default 1e-12 S. All 30 samples converge, and the nominal
   figures of every bench move by less than 0.1 %.
 
+## Transients stopped at the input nodes
+A vdd ramp from zero and a 300 mV electrode step stopped with "timestep too small" at node inp
+(slow_cold, 0.46 ms into the step).
+- Cause: the input nodes hang on TOhm pseudo-resistors, and the local truncation error of their
+  charge sets steps far below what the solver can resolve under ngspice's default trtol of 7.
+- Fix: `.options trtol=1` in benches/fixture.spice. Every bench was rerun at the three corners
+  with it (`signoff run signoff/ascivo.toml`), and no figure moved: tone and supply, the transients,
+  gave the same digits, and the other benches do not use the option.
+
+## Benches named devices that an extraction renumbers
+The operating-point check and the OTA bench read the tail, MB, MBR and cascode currents as
+@n.xdut.xota.xm0.nsg13_lv_pmos[ids]. An extracted netlist names its devices X0, X1 and so on, so
+every channel deck would have stopped with an error once the drawn OTA stood in.
+- Fix: the channel decks check their operating point on nodes and on the pseudo-resistors beside
+  the input nodes (gp less vref and gn less out, from the two devices' vds, after each analysis).
+  The OTA bench is a command bench, benches/ota_devices.py, which finds the OTA's devices by
+  connectivity from its ports in the netlist in use and hands their names to the deck. The
+  figures at slow_cold, mismatch samples included, did not move.
+
 ## Still open
 The nominal pseudo-resistance at slow_cold gives a small-signal time constant of 240 s with Cf, so
 the output needs minutes after power-up or an electrode step. `make recovery` (doc/records.md)
