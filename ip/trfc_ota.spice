@@ -36,8 +36,4 @@ xm8 out vcp p2 vdd sg13_lv_pmos w=4u l=2u ng=1
 * OUTPUT MIRROR
 xm9 p1 y1 vdd vdd sg13_lv_pmos w=30u l=10u ng=3 ; 300 um2 for flicker, gm/Id 23
 xm10 p2 y1 vdd vdd sg13_lv_pmos w=30u l=10u ng=3
-
-* WIRE LOADS
-xcw3 out vss cparasitic c=20f
-xcw4 t vss cparasitic c=20f ; common-centroid tail net
 .ends
