@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TONE_RUN := build/signoff/ascivo.sim.tone/spec/tone/tt
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists record recovery test unit signoff pending clean
+.PHONY: all netlists layout layout-png record recovery test unit signoff pending clean
 
 all: netlists
 
@@ -10,6 +11,14 @@ netlists: ip/coupling_caps.spice
 
 ip/coupling_caps.spice: scripts/gen_coupling_caps.py
 	$(PYTHON) scripts/gen_coupling_caps.py
+
+# drawn OTA core; redrawn on every call, it takes seconds
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/trfc_ota.py -rd out=build/layout/trfc_ota.gds
+
+layout-png: layout
+	$(KLAYOUT) -r layout/render.py -rd gds=build/layout/trfc_ota.gds -rd png=doc/trfc_ota_layout.png
 
 # recorded tone at tt, with a plot of the output
 record: netlists
@@ -25,7 +34,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists pending
+signoff: netlists layout pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
