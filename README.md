@@ -52,8 +52,8 @@ It measures 210.5 um by 214.5 um and is DRC and LVS clean in signoff/trfc_ota.to
   of its M3a (M4a) units. M11, M12 and the other cascodes sit in one row below.
 - MB and MBR share the quad's well above its top tap, MBR between the two halves of MB. The tail,
   the output mirror and M7, M8 form one row on vdd at the top.
-- Substrate ties run between every NMOS row and well ties between every PMOS row. Wires are
-  Metal1 strips, Metal2 tracks along the rows and one Metal3 column a net between the rows.
+- Substrate ties run between every pair of NMOS rows, well ties between the quad's rows and above
+  the vdd row. Wires are Metal1 strips, Metal2 tracks along the rows and Metal3 columns across them.
 
 ## Sign-off
 
