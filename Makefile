@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TONE_RUN := build/signoff/ascivo.sim.tone/spec/tone/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists layout layout-png record recovery crossings rules test unit signoff pending clean
+.PHONY: all netlists layout extracted layout-png record recovery crossings rules test unit signoff pending clean
 
 all: netlists
 
@@ -16,6 +16,11 @@ ip/coupling_caps.spice: scripts/gen_coupling_caps.py
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/trfc_ota.py -rd out=build/layout/trfc_ota.gds
+
+# Magic's extraction of the drawn core, parallel fingers merged for the channel's runs
+extracted: layout
+	signoff extract signoff/trfc_ota.toml
+	$(PYTHON) layout/merge_parallel.py build/extracted/trfc_ota.spice build/extracted/trfc_ota_merged.spice
 
 layout-png: layout
 	$(KLAYOUT) -r layout/render.py -rd gds=build/layout/trfc_ota.gds -rd png=doc/trfc_ota_layout.png
@@ -46,7 +51,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout pending
+signoff: netlists extracted pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

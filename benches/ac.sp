@@ -14,7 +14,7 @@ xload out vss sampling_load
 
 .control
 ac dec 20 10u 1meg
-if moved($gp_offset_op, $gn_offset_op)
+if off_window(0.05)
   unset op_good
 end
 let gain = db(v(out) / (v(skp) - v(skn)))
@@ -37,7 +37,7 @@ if $?op_good
     echo "low-pass corner above 1 MHz, outside the sweep"
   end
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, in the operating point or during the analysis"
 end
 .endc
 .end

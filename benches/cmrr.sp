@@ -16,7 +16,7 @@ xload out vss sampling_load
 .control
 * differential run, 1 V between the electrodes
 ac lin 1 50 50
-if moved($gp_offset_op, $gn_offset_op)
+if off_window(0.05)
   unset op_good
 end
 let gain = abs(v(out))
@@ -27,7 +27,7 @@ alterparam dm = 0
 alterparam cm = 1
 reset
 ac lin 1 50 50
-if moved($gp_offset_op, $gn_offset_op)
+if off_window(0.05)
   unset op_good
 end
 let cm_gain = abs(v(out))
@@ -39,7 +39,7 @@ echo "cm_gain_db = $&cm_db"
 if $?op_good
   echo "cmrr_db = $&ratio"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, in the operating point or during the analysis"
 end
 .endc
 .end

@@ -30,7 +30,7 @@ iprobe vss fb dc 0 ac {iinj}
 .control
 * voltage injection: Tv = -v(out) / v(xdut.fb)
 ac dec 20 1 10meg
-if moved($gp_offset_op, $gn_offset_op)
+if off_window(0.05)
   unset op_good
 end
 let tv = -v(out) / v(xdut.fb)
@@ -41,7 +41,7 @@ alterparam vinj = 0
 alterparam iinj = 1
 reset
 ac dec 20 1 10meg
-if moved($gp_offset_op, $gn_offset_op)
+if off_window(0.05)
   unset op_good
 end
 let ti = -i(v.xdut.vprobe) / (1 + i(v.xdut.vprobe))
@@ -57,7 +57,7 @@ if $?op_good
   echo "crossover_hz = $&f_cross"
   echo "pm_deg = $&pm"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, in the operating point or during the analysis"
 end
 .endc
 .end

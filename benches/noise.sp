@@ -15,14 +15,14 @@ xload out vss sampling_load
 .control
 * one electrode is the input source, so inoise is the differential input-referred density
 noise v(out) vsp dec 20 10m 100k
-if moved($gp_offset_op, $gn_offset_op)
+if off_window(0.05)
   unset op_good
 end
 setplot previous
 if $?op_good
   wrdata noise_spectrum.txt inoise_spectrum
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, in the operating point or during the analysis"
 end
 .endc
 .end

@@ -33,7 +33,7 @@ if $?op_good
     echo "output not back within 10 mV of vref 19 s after the step"
   end
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, in the operating point or during the analysis"
 end
 .endc
 .end

@@ -43,7 +43,7 @@ echo "out_max_v = $&out_high"
 if $?op_good
   echo "gain_db = $&gain"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, in the operating point or during the analysis"
 end
 .endc
 .end
