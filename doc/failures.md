@@ -86,6 +86,30 @@ every channel deck would have stopped with an error once the drawn OTA stood in.
   connectivity from its ports in the netlist in use and hands their names to the deck. The
   figures at slow_cold, mismatch samples included, did not move.
 
+## The extracted OTA lost mismatch samples and ran twenty times slower
+With the drawn core's Magic netlist in place, 5 of 30 CMRR samples at slow_cold found no
+operating point (ngspice's transient fallback left the OTA off, with the tail node at 1.07 V),
+and a whole run of the channel took 14.5 minutes on four cores instead of half a minute.
+- Cause: Magic writes one instance a finger, 757 in all. Each input node then carries 280 gates
+  with their own gate resistors, the roundoff that stalled Newton in the two-pair
+  pseudo-resistor (above) grows with them, and every PSP instance is evaluated on its own.
+- Fix: layout/merge_parallel.py writes each group of fingers that share gate, bulk, both ends,
+  model and length as one instance, with w, ng and the junction areas added (make extracted), and
+  the channel's configuration takes that netlist. The kit scales its mismatch with the total
+  m W L, so the merged device draws the spread of its fingers' average. The loop deck gives
+  84.913 deg at tt on Magic's own netlist (signoff/trfc_ota.toml) and 84.918 deg on the merged
+  one, and all 30 CMRR samples at slow_cold converge.
+
+## A drift check compared two different quantities
+The first form of the after-analysis check compared gp less vref, taken from the nodes at the
+operating point, with the difference of the two pseudo-resistor devices' vds after the analysis.
+On the extracted OTA it voided 32 of 90 CMRR samples.
+- Cause: the PSP model reports vds as a magnitude, so the difference of the two vds is not the
+  voltage across the pair. A sample with gp 2 mV below vref read 0.09 mV after the analysis,
+  though nothing had moved.
+- Fix: the check bounds the voltage across each pseudo-resistor by the sum of its two vds and
+  holds it to the operating-point window of 50 mV.
+
 ## Still open
 The nominal pseudo-resistance at slow_cold gives a small-signal time constant of 240 s with Cf, so
 the output needs minutes after power-up or an electrode step. `make recovery` (doc/records.md)
