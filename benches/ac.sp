@@ -37,7 +37,7 @@ if $?op_good
     echo "low-pass corner above 1 MHz, outside the sweep"
   end
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, the restore not released, or moved during the analysis"
 end
 .endc
 .end

@@ -39,7 +39,7 @@ echo "cm_gain_db = $&cm_db"
 if $?op_good
   echo "cmrr_db = $&ratio"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, the restore not released, or moved during the analysis"
 end
 .endc
 .end

@@ -29,7 +29,10 @@ c1 skin pin 47n
 * from scratch and lands on the operating point that the deck checked. With the default gmin of
 * 1e-12 S, Newton stalls at slow_cold once a pseudo-resistor passes 1e15 Ohm; at 1e-15 S it
 * converges, and the nominal figures move by less than 0.1 %.
-.options vntol=1e-3 gmin=1e-15
+* The fast-restore timer node charges with tens of pA, so it leaves the restore active until the
+* last gmin steps, and there the default gmin factor of 10 lost the input nodes. A factor of 3
+* lands every corner on the released point.
+.options vntol=1e-3 gmin=1e-15 gminfactor=3
 
 * Transients that drive the input nodes hard (a vdd ramp from zero, an electrode step, a switch
 * closing) stop with "timestep too small" at inp under the default truncation tolerance of 7.

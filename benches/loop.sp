@@ -21,6 +21,7 @@ xcaps inp inn gp gn fb vref coupling_caps
 xprp gp vref pseudo_res
 xprn gn fb pseudo_res
 xota vdd vss gp gn out vbp vcn vcp vbn trfc_ota
+xrestore vdd vss vbn vref fb gp gn fast_restore
 xcwp gp vss cparasitic c=200f
 xcwn gn vss cparasitic c=200f
 vprobe out fb dc 0 ac {vinj}
@@ -57,7 +58,7 @@ if $?op_good
   echo "crossover_hz = $&f_cross"
   echo "pm_deg = $&pm"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, the restore not released, or moved during the analysis"
 end
 .endc
 .end

@@ -22,7 +22,7 @@ setplot previous
 if $?op_good
   wrdata noise_spectrum.txt inoise_spectrum
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, the restore not released, or moved during the analysis"
 end
 .endc
 .end

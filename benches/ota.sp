@@ -16,6 +16,14 @@ xload out 0 sampling_load
 vpr pra vref dc 0
 xpr pra vref pseudo_res
 
+* FAST-RESTORE SWITCHES, OPEN
+* The block sees a copy of vref and rests released with out there.
+eref vcopy 0 vref 0 1
+vopenout openout vcopy dc 0
+vopengp opengp vcopy dc 0
+vopengn opengn vcopy dc 0
+xopen vdd 0 vbn vcopy openout opengp opengn fast_restore
+
 .control
 save all @n.xota.xmb.nsg13_lv_pmos[ids] @n.xota.xm0.nsg13_lv_pmos[ids] @n.xota.xmbr.nsg13_lv_pmos[ids] @n.xota.xm5.nsg13_lv_nmos[ids] @n.xota.xm6.nsg13_lv_nmos[ids]
 dc vcm -0.05 0.05 0.05
@@ -50,13 +58,31 @@ end
 
 * LEAKAGE INTO THE INPUT NODES AT VREF
 op
+let states = (v(xopen.switch_gate) gt 0.9 * v(vdd)) and (v(xopen.bridge) lt 0.1 * v(vdd))
 let gate_leak = 1e15 * abs(i(vcm))
 let pr_leak = 1e15 * abs(i(vpr))
-let gp_leak = gate_leak + pr_leak
+let s1_leak = 1e15 * abs(i(vopengp))
+let s2_leak = 1e15 * abs(i(vopengn))
+let switch_leak = (s1_leak + s2_leak + abs(s1_leak - s2_leak)) / 2
+let gp_leak = gate_leak + pr_leak + switch_leak
 echo "gate_leak_fa = $&gate_leak"
 echo "pseudo_res_leak_fa = $&pr_leak"
-echo "leak_fa = $&gp_leak"
+echo "s1_leak_fa = $&s1_leak"
+echo "s2_leak_fa = $&s2_leak"
+let s1_zero = i(vopengp)
+set s1_zero_value = $&s1_zero
+if states
+  echo "leak_fa = $&gp_leak"
+else
+  echo "restore switches not in their open and closed states"
+end
 let cgate = 1e12 * (@n.xota.xm1a.nsg13_hv_pmos[cgg] + @n.xota.xm1b.nsg13_hv_pmos[cgg])
 echo "input_gate_pf = $&cgate"
+
+* OPEN SWITCH CONDUCTANCE, 1 MV ACROSS S1
+alter vopengp dc = 1m
+op
+let s1_roff = 1e-12 * 1m / abs(i(vopengp) - $s1_zero_value)
+echo "switch_roff_tohm = $&s1_roff"
 .endc
 .end

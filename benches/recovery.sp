@@ -1,10 +1,11 @@
-Ascivo recovery: 300 mV electrode step from the settled point, 19 s of recording after it
+Ascivo recovery: 300 mV electrode steps of both signs from the settled point
 .include ../ip/ecg_channel.spice
 .include fixture.spice
 .include operating_point.spice
 
+.param step=-0.3
 vbody body vss {vdd/2}
-vsp skp body dc 0.15 pwl(0 0.15 1 0.15 1.01 -0.15)
+vsp skp body dc 0.15 pwl(0 0.15 0.1 0.15 0.11 {0.15 + step})
 vsn skn body -0.15
 xep skp inp electrode
 xen skn inn electrode
@@ -14,26 +15,70 @@ xload out vss sampling_load
 
 .options method=gear
 .control
-* e+ falls 300 mV at 1 s, as when an electrode is attached
-tran 1m 20 0 1m
-let error = abs(v(out) - v(xdut.vref))
-let out_abs = v(out) - v(vss)
-meas tran out_floor min out_abs from=1 to=20
-meas tran out_end find out_abs at=20
-meas tran error_end find error at=20
-let settle = 0
-meas tran settle when error=0.01 fall=last
-echo "out_floor_v = $&out_floor"
-echo "out_end_v = $&out_end"
-if $?op_good
-  if error_end lt 0.01
-    let recovery = settle - 1
-    echo "recovery_s = $&recovery"
+* e+ steps at 0.1 s with a 10 ms edge, falling in the first run and rising in the second.
+* The fast-restore block needs timesteps of at most 20 us (ip/fast_restore.spice).
+set settle_value = 0
+set release_value = 0
+foreach size -0.3 0.3
+  if $size gt 0
+    set sign = rise
   else
-    echo "output not back within 10 mV of vref 19 s after the step"
+    set sign = fall
   end
+  alterparam step = $size
+  reset
+  save v(out) v(xdut.vref) v(xdut.xrestore.switch_gate) v(xdut.xrestore.bridge) v(vss)
+  tran 1m 1.6 0 20u
+  if moved($gp_offset_op, $gn_offset_op)
+    unset op_good
+  end
+
+  * SETTLING
+  let error = abs(v(out) - v(xdut.vref))
+  meas tran error_end find error at=1.6
+  meas tran back when error=0.02 cross=last
+  let settle = back - 0.1
+  if error_end gt 0.02
+    let settle = 10
+  end
+
+  * RESTORE PULSES AND RELEASE STEP
+  let gate = v(xdut.xrestore.switch_gate) - v(vss)
+  let bridge = v(xdut.xrestore.bridge) - v(vss)
+  let closed = gate lt $vdd_v/2
+  let points = length(closed)
+  let onsets = mean(closed[1,points-1] gt closed[0,points-2]) * (points - 1)
+  meas tran opened when gate=$vdd_v/2 rise=last
+  meas tran bridged when bridge=$vdd_v/2 fall=last
+  meas tran onset when gate=$vdd_v/2 fall=last
+  let before = bridged - 1m
+  let after = opened + 5m
+  let out_abs = v(out) - v(vss)
+  meas tran out_before find out_abs at=before
+  meas tran out_after find out_abs at=after
+  let release = 1e3 * abs(out_after - out_before)
+  let restore_ms = 1e3 * (opened - onset)
+  echo "pulses_$sign = $&onsets"
+  echo "restore_ms_$sign = $&restore_ms"
+  echo "release_mv_$sign = $&release"
+  echo "settle_s_$sign = $&settle"
+  if settle gt $settle_value
+    set settle_value = $&settle
+  end
+  if release gt $release_value
+    set release_value = $&release
+  end
+end
+
+if $?op_good
+  if $settle_value lt 10
+    echo "settle_s = $settle_value"
+  else
+    echo "output not back within 20 mV of vref 1.5 s after a step"
+  end
+  echo "release_mv = $release_value"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, the restore not released, or moved during the analysis"
 end
 .endc
 .end

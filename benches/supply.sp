@@ -24,7 +24,7 @@ meas tran idd_mean avg isupply from=10m to=20m
 if $?op_good
   echo "idd_ua = $&idd_mean"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, the restore not released, or moved during the analysis"
 end
 .endc
 .end

@@ -14,8 +14,8 @@ xload out vss sampling_load
 
 .options method=gear
 .control
-* four cycles from the DC point, the last two measured
-tran 0.1m 0.4 0 0.1m
+* four cycles from the DC point, the last two measured; 20 us steps at most, as the restore needs
+tran 0.1m 0.4 0 20u
 let start_off = abs(v(xdut.gp)[0] - v(xdut.vref)[0]) + abs(v(xdut.gn)[0] - v(xdut.vref)[0])
 if start_off gt 0.05
   unset op_good
@@ -40,10 +40,16 @@ meas tran out_high max out_abs from=0.2 to=0.4
 let gain = 20*log10(sqrt(out_sin^2 + out_cos^2) / sqrt(in_sin^2 + in_cos^2))
 echo "out_min_v = $&out_low"
 echo "out_max_v = $&out_high"
+
+* RESTORE PULSES, AN ACTIVE START COUNTED AS ONE
+let closed = (v(xdut.xrestore.switch_gate) - v(vss)) lt ($vdd_v / 2)
+let points = length(closed)
+let pulses = closed[0] + mean(closed[1,points-1] gt closed[0,points-2]) * (points - 1)
 if $?op_good
   echo "gain_db = $&gain"
+  echo "restore_pulses = $&pulses"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, or moved during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref, the restore not released, or moved during the analysis"
 end
 .endc
 .end

@@ -1,0 +1,32 @@
+Ascivo offset: DC shift of the input nodes with the restore switches open
+.include ../ip/ecg_channel.spice
+.include fixture.spice
+.include operating_point.spice
+
+vbody body vss {vdd/2}
+vsp skp body 0.15
+vsn skn body -0.15
+xep skp inp electrode
+xen skn inn electrode
+xbias ibias vss bias_source
+xdut vdd vss inp inn out ibias ecg_channel
+xload out vss sampling_load
+
+.control
+* gp against vref and gn against out, at the operating point that operating_point.spice checked
+op
+if moved($gp_offset_op, $gn_offset_op)
+  unset op_good
+end
+let gp_shift = 1e3 * abs(v(xdut.gp) - v(xdut.vref))
+let gn_shift = 1e3 * abs(v(xdut.gn) - v(out))
+let shift = (gp_shift + gn_shift + abs(gp_shift - gn_shift)) / 2
+echo "gp_shift_mv = $&gp_shift"
+echo "gn_shift_mv = $&gn_shift"
+if $?op_good
+  echo "shift_mv = $&shift"
+else
+  echo "operating point off: gp, gn or out more than 50 mV from vref, the restore not released, or moved during the analysis"
+end
+.endc
+.end

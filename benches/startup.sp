@@ -1,0 +1,61 @@
+Ascivo startup: 1 ms vdd ramp from zero with the 300 mV electrode offset applied
+.include ../ip/ecg_channel.spice
+.include fixture.spice
+.include operating_point.spice
+
+vbody body vss {vdd/2}
+vsp skp body 0.15
+vsn skn body -0.15
+xep skp inp electrode
+xen skn inn electrode
+xbias ibias vss bias_source
+xdut vdd vss inp inn out ibias ecg_channel
+xload out vss sampling_load
+
+.options method=gear
+.control
+* TAIL CURRENT AT THE OPERATING POINT
+* The one read of a device inside the OTA: M0, until the extracted netlist names it.
+set tail = @n.xdut.xota.xm0.nsg13_lv_pmos[ids]
+op
+let tail_value = $tail
+set tail_op = $&tail_value
+reset
+
+* RAMP
+* The fast-restore block needs timesteps of at most 20 us (ip/fast_restore.spice).
+alterparam ramp = 1
+reset
+save v(out) v(xdut.vref) v(xdut.xrestore.switch_gate) v(xdut.xrestore.supply_low) v(vdd) v(vss) $tail
+tran 0.1m 1.5 0 20u
+let tail_error = abs($tail / $tail_op - 1) / 0.01
+let out_error = abs(v(out) - v(xdut.vref)) / 0.02
+let error = (tail_error + out_error + abs(tail_error - out_error)) / 2
+meas tran error_end find error at=1.5
+meas tran settle when error=1 cross=last
+
+* RESET DELAY
+let supply_v = v(vdd) - v(vss)
+let detector = v(xdut.xrestore.supply_low) - v(vss)
+let opened = v(xdut.xrestore.switch_gate) - v(vss)
+meas tran detected when detector=$vdd_v/2 fall=1
+meas tran detector_v find supply_v at=detected
+meas tran release when opened=$vdd_v/2 rise=last
+let reset_ms = 1e3 * (release - detected)
+let settle_ms = 1e3 * (settle - 1m)
+if settle_ms lt 0
+  let settle_ms = 0
+end
+echo "detector_v = $&detector_v"
+echo "reset_ms = $&reset_ms"
+if $?op_good
+  if error_end lt 1
+    echo "settle_ms = $&settle_ms"
+  else
+    echo "tail current or output not settled at the end of the run"
+  end
+else
+  echo "operating point off: gp, gn or out more than 50 mV from vref, the restore not released, or moved during the analysis"
+end
+.endc
+.end

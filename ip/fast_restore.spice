@@ -1,0 +1,125 @@
+.subckt fast_restore vdd vss vbn vref out gp gn
+* BIAS
+xmbias1 pbias vbn pbias_foot vss sg13_lv_nmos w=0.5u l=10u ; 1/40 of a vbn unit, 10 nA
+xmbias2 pbias_foot vbn vss vss sg13_lv_nmos w=0.5u l=10u ; the only gates on vbn: the drain below is quiet
+xmpbias pbias pbias vdd vdd sg13_lv_pmos w=1u l=1u ; PMOS reference, weak inversion at 10 nA
+xmnfeed nbias pbias vdd vdd sg13_lv_pmos w=1u l=1u ; 10 nA into the local NMOS reference
+xmnbias nbias nbias vss vss sg13_lv_nmos w=1u l=4u
+xcpbias pbias vdd cap_cmim w=20u l=20u ; 0.6 pF, absorbs kicks from the starved stages
+xcnbias nbias vss cap_cmim w=20u l=20u
+
+* LOW-SIDE OVERLOAD DETECTOR
+* Common gate on out: the pair conducts when out falls below UT ln(2 x 10) = 77 mV at 27 C.
+xmlowfeed low_ref pbias vdd vdd sg13_lv_pmos w=1u l=1u ; 10 nA
+xmlowref low_ref low_ref vss vss sg13_hv_nmos w=1u l=1u ; thick oxide stays in weak inversion at fast_hot
+xmlow low_sense low_ref out vss sg13_hv_nmos w=2u l=1u ng=2 ; two units of the reference
+xmlowload low_sense pbias vdd vdd sg13_lv_pmos w=0.3u l=3u ; 1 nA
+xclowsense low_sense vss cap_cmim w=26u l=26u ; 1 pF
+xmlowip low_overload low_sense low_up vdd sg13_lv_pmos w=0.3u l=1u
+xmlowipl low_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmlowin low_overload low_sense low_down vss sg13_hv_nmos w=0.3u l=1u
+xmlowinl low_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xclowoverload low_overload vss cap_cmim w=26u l=26u
+
+* HIGH-SIDE OVERLOAD DETECTOR
+* The same pair in PMOS, against vdd: conducts when out rises within 77 mV of vdd.
+xmhigh high_overload pbias out vdd sg13_lv_pmos w=2u l=1u ng=2 ; two units of xmpbias
+xmhighload high_overload nbias vss vss sg13_lv_nmos w=0.3u l=12u ; 1 nA
+xchighoverload high_overload vss cap_cmim w=26u l=26u
+
+* SUPPLY DETECTOR
+* supply_low stays high until vdd exceeds a PMOS and an NMOS threshold at 1 nA (0.4 to 0.8 V).
+xmsupplyref supply_sense supply_sense vdd vdd sg13_lv_pmos w=1u l=1u
+xmsupplysink supply_sense nbias vss vss sg13_lv_nmos w=0.3u l=12u ; 1 nA
+xmsupply supply_low supply_sense vss vss sg13_hv_nmos w=1u l=1u
+xmsupplyload supply_low pbias vdd vdd sg13_lv_pmos w=0.3u l=3u ; 1 nA
+xcsupplylow supply_low vss cap_cmim w=26u l=26u
+
+* TIMER
+* 25 pA into 6 pF: the restore lasts 30 to 190 ms over corners after the last overload
+* or after the supply detector lets go.
+xmtimer1 vdd pbias timer_1 vdd sg13_lv_pmos w=0.15u l=10u ; six in series, 1/400 of xmpbias
+xmtimer2 timer_1 pbias timer_2 vdd sg13_lv_pmos w=0.15u l=10u
+xmtimer3 timer_2 pbias timer_3 vdd sg13_lv_pmos w=0.15u l=10u
+xmtimer4 timer_3 pbias timer_4 vdd sg13_lv_pmos w=0.15u l=10u
+xmtimer5 timer_4 pbias timer_5 vdd sg13_lv_pmos w=0.15u l=10u
+xmtimer6 timer_5 pbias timer vdd sg13_lv_pmos w=0.15u l=10u
+xctimer timer vss cap_cmim w=63u l=63u ; 6 pF
+xmclearlow timer low_overload timer_clear vss sg13_hv_nmos w=0.3u l=2u ; thick oxide: 0.1 pA off at fast_hot
+xmclearhigh timer high_overload timer_clear vss sg13_hv_nmos w=0.3u l=2u
+xmclearsupply timer supply_low timer_clear vss sg13_hv_nmos w=0.3u l=2u
+xmclear timer_clear nbias vss vss sg13_lv_nmos w=1u l=4u ; 10 nA, clears the timer in 0.4 ms
+xmhold timer request timer_hold vdd sg13_hv_pmos w=0.3u l=1u ; 1 nA holds a run-out timer at vdd
+xmholdl timer_hold pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+
+* SEQUENCER
+* Every stage is starved to 1 nA into 1 pF, so that no node of the block slews faster than
+* 1 V/ms. A faster node needs timesteps far below the 20 us that the channel decks allow.
+xmreqp request timer request_up vdd sg13_hv_pmos w=0.3u l=1u ; thick-oxide gates on the timer
+xmreqpl request_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmreqn request timer request_down vss sg13_hv_nmos w=0.3u l=1u
+xmreqnl request_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xcrequest request vss cap_cmim w=26u l=26u
+xmd1p delay_1 request delay_1_up vdd sg13_lv_pmos w=0.3u l=1u
+xmd1pl delay_1_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmd1n delay_1 request delay_1_down vss sg13_hv_nmos w=0.3u l=1u
+xmd1nl delay_1_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xcdelay1 delay_1 vss cap_cmim w=26u l=26u
+xmd2p delay_2 delay_1 delay_2_up vdd sg13_lv_pmos w=0.3u l=1u
+xmd2pl delay_2_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmd2n delay_2 delay_1 delay_2_down vss sg13_hv_nmos w=0.3u l=1u
+xmd2nl delay_2_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xcdelay2 delay_2 vss cap_cmim w=26u l=26u
+xmd3p clamp delay_2 clamp_up vdd sg13_lv_pmos w=0.3u l=1u
+xmd3pl clamp_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmd3n clamp delay_2 clamp_down vss sg13_hv_nmos w=0.3u l=1u
+xmd3nl clamp_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xcclamp clamp vss cap_cmim w=26u l=26u
+xmd4p late clamp late_up vdd sg13_lv_pmos w=0.3u l=1u
+xmd4pl late_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmd4n late clamp late_down vss sg13_hv_nmos w=0.3u l=1u
+xmd4nl late_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xclate late vss cap_cmim w=26u l=26u
+
+* ON LEVEL OF THE PMOS SWITCHES
+* A replica of the switch at 0.65 nA sets the closed gate, so that the closed switch is
+* 40 to 50 MOhm (UT over 0.65 nA) wherever vref allows it. The follower loop that S2 closes
+* has 6 deg of phase margin near 1 MOhm and 57 deg at 40 MOhm; at slow_cold the gate
+* rests on vss and the switch is 170 MOhm.
+xmonref switch_on switch_on vref vref sg13_hv_pmos w=40u l=0.4u ng=10 ; five xms1, so that xms1 passes 1/5 of the sink current
+xmonsink1 switch_on nbias switch_on_foot vss sg13_lv_nmos w=0.15u l=10u
+xmonsink2 switch_on_foot nbias vss vss sg13_lv_nmos w=0.15u l=10u
+xcon switch_on vss cap_cmim w=58u l=58u ; 5 pF takes the gate charge of the switches
+
+* SWITCH DRIVERS
+* The switches close in the order S1 and S2a, then the clamp opens, then S2b closes,
+* and open in the reverse order, so that out never drives vref and the follower never
+* closes through a weak S2a.
+xmgatepl switch_gate_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmgatep1 switch_gate request switch_gate_mid switch_gate_up sg13_lv_pmos w=0.3u l=1u
+xmgatep2 switch_gate_mid late switch_gate_up switch_gate_up sg13_lv_pmos w=0.3u l=1u
+xmgaten1 switch_gate request switch_on vss sg13_hv_nmos w=0.3u l=1u
+xmgaten2 switch_gate late switch_on vss sg13_hv_nmos w=0.3u l=1u
+xcgate switch_gate vss cap_cmim w=18u l=18u ; 0.5 pF
+xmbridgepl bridge_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmbridgep1 bridge_bar request bridge_up vdd sg13_lv_pmos w=0.3u l=1u
+xmbridgep2 bridge_bar late bridge_up vdd sg13_lv_pmos w=0.3u l=1u
+xmbridgen1 bridge_bar request bridge_mid vss sg13_hv_nmos w=0.3u l=1u
+xmbridgen2 bridge_mid late bridge_down vss sg13_hv_nmos w=0.3u l=1u
+xmbridgenl bridge_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xcbridgebar bridge_bar vss cap_cmim w=26u l=26u
+xmbgp bridge bridge_bar bridge_gate_up vdd sg13_lv_pmos w=0.3u l=1u
+xmbgpl bridge_gate_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmbgn bridge bridge_bar bridge_gate_down vss sg13_hv_nmos w=0.3u l=1u
+xmbgnl bridge_gate_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xcbridge bridge vss cap_cmim w=26u l=26u
+
+* SWITCHES
+* No n+ diffusion touches gp or gn: a junction to the substrate there leaks 24 aA at ss, 0 C,
+* 0.24 V against a 1e16 Ohm pseudo-resistor. Each PMOS sits in a well at the potential of
+* its node, so the junction on gp or gn sees no bias.
+xms1 gp switch_gate vref vref sg13_hv_pmos w=8u l=0.4u ng=2 ; S1, drain on gp shares one diffusion
+xms2a gn switch_gate middle middle sg13_hv_pmos w=8u l=0.4u ng=2 ; S2a, twin of S1 so that their charges cancel at out
+xms2b middle bridge out vss sg13_hv_nmos w=0.3u l=0.45u ; S2b, 2 MOhm at slow_cold, minimum charge
+xms2c middle clamp vref vss sg13_hv_nmos w=0.3u l=0.45u ; clamp holds the well of S2a at vref while open
+.ends
