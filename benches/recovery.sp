@@ -16,7 +16,7 @@ xload out vss sampling_load
 .options method=gear
 .control
 * e+ steps at 0.1 s with a 10 ms edge, falling in the first run and rising in the second.
-* The fast-restore block needs timesteps of at most 20 us (ip/fast_restore.spice).
+* The fast-restore block needs timesteps of at most 10 us (ip/fast_restore.spice).
 set settle_value = 0
 set release_value = 0
 foreach size -0.3 0.3
@@ -28,7 +28,7 @@ foreach size -0.3 0.3
   alterparam step = $size
   reset
   save v(out) v(xdut.vref) v(xdut.xrestore.switch_gate) v(xdut.xrestore.bridge) v(vss)
-  tran 1m 1.6 0 20u
+  tran 1m 1.6 0 10u
   if moved($gp_offset_op, $gn_offset_op)
     unset op_good
   end

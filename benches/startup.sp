@@ -23,30 +23,25 @@ set tail_op = $&tail_value
 reset
 
 * RAMP
-* The fast-restore block needs timesteps of at most 20 us (ip/fast_restore.spice).
+* The fast-restore block needs timesteps of at most 10 us (ip/fast_restore.spice).
 alterparam ramp = 1
 reset
-save v(out) v(xdut.vref) v(xdut.xrestore.switch_gate) v(xdut.xrestore.supply_low) v(vdd) v(vss) $tail
-tran 0.1m 1.5 0 20u
+save v(out) v(xdut.vref) v(xdut.xrestore.switch_gate) v(vss) $tail
+tran 0.1m 1.5 0 10u
 let tail_error = abs($tail / $tail_op - 1) / 0.01
 let out_error = abs(v(out) - v(xdut.vref)) / 0.02
 let error = (tail_error + out_error + abs(tail_error - out_error)) / 2
 meas tran error_end find error at=1.5
 meas tran settle when error=1 cross=last
 
-* RESET DELAY
-let supply_v = v(vdd) - v(vss)
-let detector = v(xdut.xrestore.supply_low) - v(vss)
+* RESET DELAY AFTER THE RAMP
 let opened = v(xdut.xrestore.switch_gate) - v(vss)
-meas tran detected when detector=$vdd_v/2 fall=1
-meas tran detector_v find supply_v at=detected
 meas tran release when opened=$vdd_v/2 rise=last
-let reset_ms = 1e3 * (release - detected)
+let reset_ms = 1e3 * (release - 1m)
 let settle_ms = 1e3 * (settle - 1m)
 if settle_ms lt 0
   let settle_ms = 0
 end
-echo "detector_v = $&detector_v"
 echo "reset_ms = $&reset_ms"
 if $?op_good
   if error_end lt 1

@@ -14,9 +14,9 @@ xload out vss sampling_load
 
 .options method=gear
 .control
-* four cycles from the DC point; 20 us steps at most, as the restore needs
+* four cycles from the DC point; 10 us steps at most, as the restore needs
 save v(out) v(vss) v(xdut.gp) v(xdut.gn) v(xdut.vref) v(xdut.xrestore.switch_gate)
-tran 0.1m 0.4 0 20u
+tran 0.1m 0.4 0 10u
 let start_off = abs(v(xdut.gp)[0] - v(xdut.vref)[0]) + abs(v(xdut.gn)[0] - v(xdut.vref)[0])
 if start_off gt 0.05
   unset op_good

@@ -13,26 +13,30 @@ xcnbias nbias vss cap_cmim w=20u l=20u
 xmlowfeed low_ref pbias vdd vdd sg13_lv_pmos w=1u l=1u ; 10 nA
 xmlowref low_ref low_ref vss vss sg13_hv_nmos w=1u l=1u ; thick oxide stays in weak inversion at fast_hot
 xmlow low_sense low_ref out vss sg13_hv_nmos w=2u l=1u ng=2 ; two units of the reference
-xmlowload low_sense pbias vdd vdd sg13_lv_pmos w=0.3u l=3u ; 1 nA
+xmlowload low_sense pbias vdd vdd sg13_lv_pmos w=0.3u l=7u ; 1 nA
 xclowsense low_sense vss cap_cmim w=26u l=26u ; 1 pF
 xmlowip low_overload low_sense low_up vdd sg13_lv_pmos w=0.3u l=1u
-xmlowipl low_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmlowipl low_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 xmlowin low_overload low_sense low_down vss sg13_hv_nmos w=0.3u l=1u
-xmlowinl low_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xmlowinl1 low_down nbias low_down_foot vss sg13_lv_nmos w=0.3u l=7u
+xmlowinl2 low_down_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xclowoverload low_overload vss cap_cmim w=26u l=26u
 
 * HIGH-SIDE OVERLOAD DETECTOR
 * The same pair in PMOS, against vdd: conducts when out rises within 77 mV of vdd.
 xmhigh high_overload pbias out vdd sg13_lv_pmos w=2u l=1u ng=2 ; two units of xmpbias
-xmhighload high_overload nbias vss vss sg13_lv_nmos w=0.3u l=12u ; 1 nA
+xmhighload1 high_overload nbias high_overload_foot vss sg13_lv_nmos w=0.3u l=7u ; 1 nA
+xmhighload2 high_overload_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xchighoverload high_overload vss cap_cmim w=26u l=26u
 
 * SUPPLY DETECTOR
 * supply_low stays high until vdd exceeds a PMOS and an NMOS threshold at 1 nA (0.4 to 0.8 V).
 xmsupplyref supply_sense supply_sense vdd vdd sg13_lv_pmos w=1u l=1u
-xmsupplysink supply_sense nbias vss vss sg13_lv_nmos w=0.3u l=12u ; 1 nA
-xmsupply supply_low supply_sense vss vss sg13_hv_nmos w=1u l=1u
-xmsupplyload supply_low pbias vdd vdd sg13_lv_pmos w=0.3u l=3u ; 1 nA
+xmsupplysink1 supply_sense nbias supply_sense_foot vss sg13_lv_nmos w=0.3u l=7u ; 1 nA
+xmsupplysink2 supply_sense_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
+xmsupply supply_low supply_sense supply_limit vss sg13_hv_nmos w=1u l=1u
+xmsupplylim supply_limit nbias vss vss sg13_lv_nmos w=0.3u l=7u ; 2 nA at most, so that supply_low slews like the other stages
+xmsupplyload supply_low pbias vdd vdd sg13_lv_pmos w=0.3u l=7u ; 1 nA
 xcsupplylow supply_low vss cap_cmim w=26u l=26u
 
 * TIMER
@@ -50,35 +54,42 @@ xmclearhigh timer high_overload timer_clear vss sg13_hv_nmos w=0.3u l=2u
 xmclearsupply timer supply_low timer_clear vss sg13_hv_nmos w=0.3u l=2u
 xmclear timer_clear nbias vss vss sg13_lv_nmos w=1u l=4u ; 10 nA, clears the timer in 0.4 ms
 xmhold timer request timer_hold vdd sg13_hv_pmos w=0.3u l=1u ; 1 nA holds a run-out timer at vdd
-xmholdl timer_hold pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmholdl timer_hold pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 
 * SEQUENCER
-* Every stage is starved to 1 nA into 1 pF, so that no node of the block slews faster than
-* 1 V/ms. A faster node needs timesteps far below the 20 us that the channel decks allow.
+* Every stage is starved to about 1 nA into 1 pF, so that no node slews faster than about
+* 1 V/ms and a stage gains at most 0.3 over one 10 us timestep. A stronger stage lets one
+* Newton step of a long timestep throw a node tens of volts; the NaN that follows ends the
+* transient with "timestep too small". Decks with this block keep tmax at 10 us.
 xmreqp request timer request_up vdd sg13_hv_pmos w=0.3u l=1u ; thick-oxide gates on the timer
-xmreqpl request_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmreqpl request_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 xmreqn request timer request_down vss sg13_hv_nmos w=0.3u l=1u
-xmreqnl request_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xmreqnl1 request_down nbias request_down_foot vss sg13_lv_nmos w=0.3u l=7u
+xmreqnl2 request_down_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xcrequest request vss cap_cmim w=26u l=26u
 xmd1p delay_1 request delay_1_up vdd sg13_lv_pmos w=0.3u l=1u
-xmd1pl delay_1_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmd1pl delay_1_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 xmd1n delay_1 request delay_1_down vss sg13_hv_nmos w=0.3u l=1u
-xmd1nl delay_1_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xmd1nl1 delay_1_down nbias delay_1_down_foot vss sg13_lv_nmos w=0.3u l=7u
+xmd1nl2 delay_1_down_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xcdelay1 delay_1 vss cap_cmim w=26u l=26u
 xmd2p delay_2 delay_1 delay_2_up vdd sg13_lv_pmos w=0.3u l=1u
-xmd2pl delay_2_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmd2pl delay_2_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 xmd2n delay_2 delay_1 delay_2_down vss sg13_hv_nmos w=0.3u l=1u
-xmd2nl delay_2_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xmd2nl1 delay_2_down nbias delay_2_down_foot vss sg13_lv_nmos w=0.3u l=7u
+xmd2nl2 delay_2_down_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xcdelay2 delay_2 vss cap_cmim w=26u l=26u
 xmd3p clamp delay_2 clamp_up vdd sg13_lv_pmos w=0.3u l=1u
-xmd3pl clamp_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmd3pl clamp_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 xmd3n clamp delay_2 clamp_down vss sg13_hv_nmos w=0.3u l=1u
-xmd3nl clamp_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xmd3nl1 clamp_down nbias clamp_down_foot vss sg13_lv_nmos w=0.3u l=7u
+xmd3nl2 clamp_down_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xcclamp clamp vss cap_cmim w=26u l=26u
 xmd4p late clamp late_up vdd sg13_lv_pmos w=0.3u l=1u
-xmd4pl late_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmd4pl late_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 xmd4n late clamp late_down vss sg13_hv_nmos w=0.3u l=1u
-xmd4nl late_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xmd4nl1 late_down nbias late_down_foot vss sg13_lv_nmos w=0.3u l=7u
+xmd4nl2 late_down_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xclate late vss cap_cmim w=26u l=26u
 
 * ON LEVEL OF THE PMOS SWITCHES
@@ -95,23 +106,27 @@ xcon switch_on vss cap_cmim w=58u l=58u ; 5 pF takes the gate charge of the swit
 * The switches close in the order S1 and S2a, then the clamp opens, then S2b closes,
 * and open in the reverse order, so that out never drives vref and the follower never
 * closes through a weak S2a.
-xmgatepl switch_gate_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmgatepl switch_gate_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 xmgatep1 switch_gate request switch_gate_mid switch_gate_up sg13_lv_pmos w=0.3u l=1u
 xmgatep2 switch_gate_mid late switch_gate_up switch_gate_up sg13_lv_pmos w=0.3u l=1u
-xmgaten1 switch_gate request switch_on vss sg13_hv_nmos w=0.3u l=1u
-xmgaten2 switch_gate late switch_on vss sg13_hv_nmos w=0.3u l=1u
+xmgaten1a switch_gate request switch_gate_low1 vss sg13_hv_nmos w=0.3u l=10u
+xmgaten1b switch_gate_low1 request switch_on vss sg13_hv_nmos w=0.3u l=10u
+xmgaten2a switch_gate late switch_gate_low2 vss sg13_hv_nmos w=0.3u l=10u
+xmgaten2b switch_gate_low2 late switch_on vss sg13_hv_nmos w=0.3u l=10u
 xcgate switch_gate vss cap_cmim w=18u l=18u ; 0.5 pF
-xmbridgepl bridge_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmbridgepl bridge_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 xmbridgep1 bridge_bar request bridge_up vdd sg13_lv_pmos w=0.3u l=1u
 xmbridgep2 bridge_bar late bridge_up vdd sg13_lv_pmos w=0.3u l=1u
 xmbridgen1 bridge_bar request bridge_mid vss sg13_hv_nmos w=0.3u l=1u
 xmbridgen2 bridge_mid late bridge_down vss sg13_hv_nmos w=0.3u l=1u
-xmbridgenl bridge_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xmbridgenl1 bridge_down nbias bridge_down_foot vss sg13_lv_nmos w=0.3u l=7u
+xmbridgenl2 bridge_down_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xcbridgebar bridge_bar vss cap_cmim w=26u l=26u
 xmbgp bridge bridge_bar bridge_gate_up vdd sg13_lv_pmos w=0.3u l=1u
-xmbgpl bridge_gate_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmbgpl bridge_gate_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 xmbgn bridge bridge_bar bridge_gate_down vss sg13_hv_nmos w=0.3u l=1u
-xmbgnl bridge_gate_down nbias vss vss sg13_lv_nmos w=0.3u l=12u
+xmbgnl1 bridge_gate_down nbias bridge_gate_down_foot vss sg13_lv_nmos w=0.3u l=7u
+xmbgnl2 bridge_gate_down_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xcbridge bridge vss cap_cmim w=26u l=26u
 
 * SWITCHES

@@ -85,3 +85,51 @@ pseudo-resistor whose resistance tracks a bias current, or a fast-settling path,
   vbn passed a PMOS cascode gated by vcp, which sits near vdd while no current flows. Fix: xmst,
   a start-up path that carries 35 pA in operation.
 - The reference's first divider units drew 0.53 uA at tt. Fix: longer units, 0.50 uA.
+
+## Fast restore: the operating point fell back to a transient one
+With the fast-restore block in the channel, dynamic gmin, true gmin and source stepping all
+failed at tt and fast_hot, and ngspice's transient fallback left the restore active, so the
+operating-point check failed every deck.
+- Cause: the timer node charges with 25 pA. Until gmin falls below about 1e-10 S it holds the
+  timer low and the restore active, and the flip to the released state in the last gmin steps
+  lost the input nodes.
+- Fix: a gmin factor of 3 instead of 10 in the shared fixture, and a 1 nA pull-up that holds a
+  run-out timer at vdd (xmhold). Every corner converges by dynamic gmin stepping to the
+  released point.
+
+## Fast restore: transients stopped at every restore event
+The first block used plain inverters for its logic. Start-up and recovery stopped with
+"timestep too small" as the restore opened or closed, with a different "trouble" node in each
+run (inp, gn, ibias, vbn), and small changes anywhere moved the failure or removed it.
+- Cause: after a quiet stretch ngspice takes 0.1 to 1 ms steps. A switching stage with gm of
+  microsiemens and femtofarads at its output then gains thousands over one Newton step, and
+  a chain of them throws a node tens of volts. The models return NaN there, the NaN stays in
+  the solution, and every shorter retry fails from it. A block test with the ideal vbn source
+  or a 1 us step limit passed, which pointed at the step size rather than at any one device.
+- Fix: every stage of the block is starved to about 1 nA and loaded with 1 pF, and the decks
+  with the block limit the step to 10 us. Stage currents of 10 nA into 100 fF still failed at
+  10 us; 1 nA into 1 pF passed start-up and both electrode steps at every corner.
+
+## Fast restore: the follower through S2 had no phase margin
+With S2 closed the OTA is a follower whose feedback passes S2 into Cin. Loop-gain runs with a
+resistor for S2 gave 40 deg at 16 kOhm, 6 deg at 1 MOhm, 25 deg at 7 MOhm and 57 deg at
+40 MOhm at fast_hot. The PMOS switch with its gate on vss is 0.9 MOhm at tt.
+- Fix: the closed gate of S1 and S2a sits on a replica of the switch that carries a fixed
+  current (xmonref), so the closed switch is 44 to 90 MOhm at tt and fast_hot. At slow_cold
+  the replica's gate rests on vss and the switch is 350 MOhm.
+
+## Fast restore: the clamp and S2b shorted out to vref
+Opening S2b and closing the clamp on the same edge joined out to vref for a moment and left
+the follower open-loop through a weak S2a.
+- Fix: a four-stage delay orders the switches: S1 and S2a close first, the clamp opens, S2b
+  closes last, and they open in the reverse order.
+
+## Switch bench: no operating point at slow_cold with ground on vss
+The bench that holds the restore active found no operating point at slow_cold with SPICE
+ground on vss.
+- Fix: the bench puts ground near vref, as the channel decks do.
+
+## Thin-oxide NMOS off devices at fast_hot
+An sg13_lv_nmos of 0.3/1 um passes 3.4 nA at Vgs = 0 at fast_hot, more than the 1 nA stage
+currents. Every device of the block that must stay off against a starved node is thick
+oxide (0.1 to 3 pA at fast_hot); thin-oxide NMOS only carry bias currents.
