@@ -9,7 +9,8 @@ xcpbias pbias vdd cap_cmim w=20u l=20u ; 0.6 pF, absorbs kicks from the starved 
 xcnbias nbias vss cap_cmim w=20u l=20u
 
 * LOW-SIDE OVERLOAD DETECTOR
-* Common gate on out: the pair conducts when out falls below UT ln(2 x 10) = 77 mV at 27 C.
+* Common gate on out: the pair outruns its 1 nA load once out falls below about 85 mV, the
+* clipped output lies at 15 to 41 mV and the largest in-range signal at 183 mV.
 xmlowfeed low_ref pbias vdd vdd sg13_lv_pmos w=1u l=1u ; 10 nA
 xmlowref low_ref low_ref vss vss sg13_hv_nmos w=1u l=1u ; thick oxide stays in weak inversion at fast_hot
 xmlow low_sense low_ref out vss sg13_hv_nmos w=2u l=1u ng=2 ; two units of the reference
@@ -23,14 +24,16 @@ xmlowinl2 low_down_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xclowoverload low_overload vss cap_cmim w=26u l=26u
 
 * HIGH-SIDE OVERLOAD DETECTOR
-* The same pair in PMOS, against vdd: conducts when out rises within 77 mV of vdd.
+* The same pair in PMOS against vdd trips 65 to 70 mV under vdd; the clipped output lies
+* within 1 mV of vdd.
 xmhigh high_overload pbias out vdd sg13_lv_pmos w=2u l=1u ng=2 ; two units of xmpbias
 xmhighload1 high_overload nbias high_overload_foot vss sg13_lv_nmos w=0.3u l=7u ; 1 nA
 xmhighload2 high_overload_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xchighoverload high_overload vss cap_cmim w=26u l=26u
 
 * SUPPLY DETECTOR
-* supply_low stays high until vdd exceeds a PMOS and an NMOS threshold at 1 nA (0.4 to 0.8 V).
+* supply_low stays high until vdd passes a PMOS and an NMOS threshold at 1 nA: 0.70 V at tt,
+* 0.89 V at slow_cold. At fast_hot the bias comes up later than that, and the timer starts with it.
 xmsupplyref supply_sense supply_sense vdd vdd sg13_lv_pmos w=1u l=1u
 xmsupplysink1 supply_sense nbias supply_sense_foot vss sg13_lv_nmos w=0.3u l=7u ; 1 nA
 xmsupplysink2 supply_sense_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
@@ -93,12 +96,12 @@ xmd4nl2 late_down_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xclate late vss cap_cmim w=26u l=26u
 
 * ON LEVEL OF THE PMOS SWITCHES
-* A replica of the switch at 0.65 nA sets the closed gate, so that the closed switch is
-* 40 to 50 MOhm (UT over 0.65 nA) wherever vref allows it. The follower loop that S2 closes
-* has 6 deg of phase margin near 1 MOhm and 57 deg at 40 MOhm; at slow_cold the gate
-* rests on vss and the switch is 170 MOhm.
+* A replica of the switch sets the closed gate, so that the closed switch is UT over a fixed
+* current: 90 MOhm at tt, 44 MOhm at fast_hot. The follower loop that S2 closes has 6 deg of
+* phase margin near 1 MOhm and 57 deg at 40 MOhm, and the gate on vss would give 0.9 MOhm at
+* tt. At slow_cold the replica's gate rests near vss and the switch is 350 MOhm.
 xmonref switch_on switch_on vref vref sg13_hv_pmos w=40u l=0.4u ng=10 ; five xms1, so that xms1 passes 1/5 of the sink current
-xmonsink1 switch_on nbias switch_on_foot vss sg13_lv_nmos w=0.15u l=10u
+xmonsink1 switch_on nbias switch_on_foot vss sg13_lv_nmos w=0.15u l=10u ; 1.4 nA at tt, 3.3 nA at fast_hot
 xmonsink2 switch_on_foot nbias vss vss sg13_lv_nmos w=0.15u l=10u
 xcon switch_on vss cap_cmim w=58u l=58u ; 5 pF takes the gate charge of the switches
 
@@ -109,7 +112,7 @@ xcon switch_on vss cap_cmim w=58u l=58u ; 5 pF takes the gate charge of the swit
 xmgatepl switch_gate_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 xmgatep1 switch_gate request switch_gate_mid switch_gate_up sg13_lv_pmos w=0.3u l=1u
 xmgatep2 switch_gate_mid late switch_gate_up switch_gate_up sg13_lv_pmos w=0.3u l=1u
-xmgaten1a switch_gate request switch_gate_low1 vss sg13_hv_nmos w=0.3u l=10u
+xmgaten1a switch_gate request switch_gate_low1 vss sg13_hv_nmos w=0.3u l=10u ; 20 um in all, so that switch_gate falls slowly
 xmgaten1b switch_gate_low1 request switch_on vss sg13_hv_nmos w=0.3u l=10u
 xmgaten2a switch_gate late switch_gate_low2 vss sg13_hv_nmos w=0.3u l=10u
 xmgaten2b switch_gate_low2 late switch_on vss sg13_hv_nmos w=0.3u l=10u
@@ -135,6 +138,6 @@ xcbridge bridge vss cap_cmim w=26u l=26u
 * its node, so the junction on gp or gn sees no bias.
 xms1 gp switch_gate vref vref sg13_hv_pmos w=8u l=0.4u ng=2 ; S1, drain on gp shares one diffusion
 xms2a gn switch_gate middle middle sg13_hv_pmos w=8u l=0.4u ng=2 ; S2a, twin of S1 so that their charges cancel at out
-xms2b middle bridge out vss sg13_hv_nmos w=0.3u l=0.45u ; S2b, 2 MOhm at slow_cold, minimum charge
+xms2b middle bridge out vss sg13_hv_nmos w=0.3u l=0.45u ; S2b, MOhm beside S2a, minimum charge
 xms2c middle clamp vref vss sg13_hv_nmos w=0.3u l=0.45u ; clamp holds the well of S2a at vref while open
 .ends
