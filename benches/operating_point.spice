@@ -4,7 +4,10 @@
 .param vshift={0.449 + 0.74*(vdd - 1.2)}
 .param ramp=0
 vss vss 0 {-vshift}
-vdd vdd vss dc {vdd} pwl(0 {vdd*(1 - ramp)} 1m {vdd})
+* With ramp=1 vdd rises from zero in 1 ms (benches/startup.sp). The breakpoints every 50 us keep
+* the step short while the bias network and the OTA wake up; with one segment the ramp stopped
+* with "timestep too small" at slow_cold.
+vdd vdd vss dc {vdd} pwl(0u {vdd*(1 - ramp*1.00)} 50u {vdd*(1 - ramp*0.95)} 100u {vdd*(1 - ramp*0.90)} 150u {vdd*(1 - ramp*0.85)} 200u {vdd*(1 - ramp*0.80)} 250u {vdd*(1 - ramp*0.75)} 300u {vdd*(1 - ramp*0.70)} 350u {vdd*(1 - ramp*0.65)} 400u {vdd*(1 - ramp*0.60)} 450u {vdd*(1 - ramp*0.55)} 500u {vdd*(1 - ramp*0.50)} 550u {vdd*(1 - ramp*0.45)} 600u {vdd*(1 - ramp*0.40)} 650u {vdd*(1 - ramp*0.35)} 700u {vdd*(1 - ramp*0.30)} 750u {vdd*(1 - ramp*0.25)} 800u {vdd*(1 - ramp*0.20)} 850u {vdd*(1 - ramp*0.15)} 900u {vdd*(1 - ramp*0.10)} 950u {vdd*(1 - ramp*0.05)} 1m {vdd})
 
 * OPERATING-POINT CHECK
 * Runs before the deck's own control block. A deck prints its row figure only when op_good is

@@ -9,18 +9,24 @@ xcpbias pbias vdd cap_cmim w=20u l=20u ; 0.6 pF, absorbs kicks from the starved 
 xcnbias nbias vss cap_cmim w=20u l=20u
 
 * LOW-SIDE OVERLOAD DETECTOR
-* Common gate on out: the pair outruns its 1 nA load once out falls below about 85 mV, the
-* clipped output lies at 15 to 41 mV and the largest in-range signal at 183 mV.
+* Common gate on a copy of out shifted up by a follower: the pair outruns its 1 nA load once
+* out falls below 85 to 125 mV; the clipped output lies at 15 to 41 mV and the largest
+* in-range signal at 183 mV. Out drives only the follower's gate, because a current into out
+* that is exponential in out stalls the operating point of slow_cold samples whose
+* pseudo-resistors pass 1e16 Ohm.
 xmlowfeed low_ref pbias vdd vdd sg13_lv_pmos w=1u l=1u ; 10 nA
-xmlowref low_ref low_ref vss vss sg13_hv_nmos w=1u l=1u ; thick oxide stays in weak inversion at fast_hot
-xmlow low_sense low_ref out vss sg13_hv_nmos w=2u l=1u ng=2 ; two units of the reference
+xmlowref low_ref low_ref low_base vss sg13_lv_nmos w=1u l=1u ; thin oxide, so that the stack fits under 1.08 V
+xmlowbase vss vss low_base low_base sg13_hv_pmos w=10u l=0.5u ng=2 ; vss shifted by the follower drop of xmlowshift
+xmlowshiftfeed low_shift pbias vdd vdd sg13_lv_pmos w=1u l=1u ; 10 nA, as in xmlowbase
+xmlowshift vss out low_shift low_shift sg13_hv_pmos w=10u l=0.5u ng=2 ; thick oxide: no gate current into out
+xmlow low_sense low_ref low_shift vss sg13_lv_nmos w=2u l=1u ng=2 ; two units of the reference
 xmlowload low_sense pbias vdd vdd sg13_lv_pmos w=0.3u l=7u ; 1 nA
 xclowsense low_sense vss cap_cmim w=26u l=26u ; 1 pF
-xmlowip low_overload low_sense low_up vdd sg13_lv_pmos w=0.3u l=1u
-xmlowipl low_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
-xmlowin low_overload low_sense low_down vss sg13_hv_nmos w=0.3u l=1u
-xmlowinl1 low_down nbias low_down_foot vss sg13_lv_nmos w=0.3u l=7u
-xmlowinl2 low_down_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
+xmlowipl low_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u ; 1.8 nA
+xmlowip low_overload low_sense low_up vdd sg13_lv_pmos w=0.3u l=1u ; low_sense falls only to out plus a follower drop
+xmlowsink1 low_overload nbias low_sink_1 vss sg13_lv_nmos w=0.3u l=10u ; 0.8 nA, outrun by xmlowipl
+xmlowsink2 low_sink_1 nbias low_sink_2 vss sg13_lv_nmos w=0.3u l=10u
+xmlowsink3 low_sink_2 nbias vss vss sg13_lv_nmos w=0.3u l=10u
 xclowoverload low_overload vss cap_cmim w=26u l=26u
 
 * HIGH-SIDE OVERLOAD DETECTOR
@@ -43,21 +49,64 @@ xmsupplyload supply_low pbias vdd vdd sg13_lv_pmos w=0.3u l=7u ; 1 nA
 xcsupplylow supply_low vss cap_cmim w=26u l=26u
 
 * TIMER
-* 25 pA into 6 pF: the restore lasts 30 to 190 ms over corners after the last overload
-* or after the supply detector lets go.
-xmtimer1 vdd pbias timer_1 vdd sg13_lv_pmos w=0.15u l=10u ; six in series, 1/400 of xmpbias
+* About 20 pA into 7.6 pF: the restore lasts 40 to 310 ms over corners after an overload
+* sets in and after the supply detector lets go. At slow_cold the falling electrode step needs
+* 250 ms of it, because S1 slews gp back up on 0.1 nA.
+xmtimer1 vdd pbias timer_1 vdd sg13_lv_pmos w=0.15u l=10u ; eight in series, 1/530 of xmpbias
 xmtimer2 timer_1 pbias timer_2 vdd sg13_lv_pmos w=0.15u l=10u
 xmtimer3 timer_2 pbias timer_3 vdd sg13_lv_pmos w=0.15u l=10u
 xmtimer4 timer_3 pbias timer_4 vdd sg13_lv_pmos w=0.15u l=10u
 xmtimer5 timer_4 pbias timer_5 vdd sg13_lv_pmos w=0.15u l=10u
-xmtimer6 timer_5 pbias timer vdd sg13_lv_pmos w=0.15u l=10u
-xctimer timer vss cap_cmim w=63u l=63u ; 6 pF
-xmclearlow timer low_overload timer_clear vss sg13_hv_nmos w=0.3u l=2u ; thick oxide: 0.1 pA off at fast_hot
-xmclearhigh timer high_overload timer_clear vss sg13_hv_nmos w=0.3u l=2u
+xmtimer6 timer_5 pbias timer_6 vdd sg13_lv_pmos w=0.15u l=10u
+xmtimer7 timer_6 pbias timer_7 vdd sg13_lv_pmos w=0.15u l=10u
+xmtimer8 timer_7 pbias timer vdd sg13_lv_pmos w=0.15u l=10u
+xctimer timer vss cap_cmim w=71u l=71u ; 7.6 pF
+xmclearonset timer onset_kick timer_clear vss sg13_hv_nmos w=0.3u l=2u ; thick oxide: 0.1 pA off at fast_hot
+xmclearagain timer release_kick timer_again vss sg13_hv_nmos w=0.3u l=2u
+xmclearstill timer_again overload timer_clear vss sg13_hv_nmos w=0.3u l=2u
 xmclearsupply timer supply_low timer_clear vss sg13_hv_nmos w=0.3u l=2u
 xmclear timer_clear nbias vss vss sg13_lv_nmos w=1u l=4u ; 10 nA, clears the timer in 0.4 ms
 xmhold timer request timer_hold vdd sg13_hv_pmos w=0.3u l=1u ; 1 nA holds a run-out timer at vdd
 xmholdl timer_hold pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
+
+* OVERLOAD EDGES
+* The overload clears the timer only through 2 pF coupling capacitors, on its onset and, while
+* it lasts, again on each release. A DC path from out into the timer closes a loop through the
+* switches and the OTA that stalls the operating point of the 1e16 Ohm samples at slow_cold.
+xmovpl overload_none_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
+xmovp1 overload_none low_overload overload_none_mid overload_none_up sg13_lv_pmos w=0.3u l=1u
+xmovp2 overload_none_mid high_overload overload_none_up overload_none_up sg13_lv_pmos w=0.3u l=1u
+xmovn1 overload_none low_overload overload_none_down vss sg13_hv_nmos w=0.3u l=1u
+xmovn2 overload_none high_overload overload_none_down vss sg13_hv_nmos w=0.3u l=1u
+xmovnl1 overload_none_down nbias overload_none_foot vss sg13_lv_nmos w=0.3u l=7u
+xmovnl2 overload_none_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
+xcovnone overload_none vss cap_cmim w=26u l=26u
+xmovip overload overload_none overload_up vdd sg13_lv_pmos w=0.3u l=1u
+xmovipl overload_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u ; 1.8 nA into 3 pF with the kick
+xmovin overload overload_none overload_down vss sg13_hv_nmos w=0.3u l=1u
+xmovinl1 overload_down nbias overload_foot vss sg13_lv_nmos w=0.3u l=7u
+xmovinl2 overload_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
+xcoverload overload vss cap_cmim w=26u l=26u
+xconset overload onset_kick cap_cmim w=36.5u l=36.5u ; 2 pF
+xmonsetleak1 onset_kick nbias onset_leak_1 vss sg13_lv_nmos w=0.15u l=10u ; six in series, 0.1 nA: a kick of some ms
+xmonsetleak2 onset_leak_1 nbias onset_leak_2 vss sg13_lv_nmos w=0.15u l=10u
+xmonsetleak3 onset_leak_2 nbias onset_leak_3 vss sg13_lv_nmos w=0.15u l=10u
+xmonsetleak4 onset_leak_3 nbias onset_leak_4 vss sg13_lv_nmos w=0.15u l=10u
+xmonsetleak5 onset_leak_4 nbias onset_leak_5 vss sg13_lv_nmos w=0.15u l=10u
+xmonsetleak6 onset_leak_5 nbias vss vss sg13_lv_nmos w=0.15u l=10u
+xmrelip release_edge request release_up vdd sg13_lv_pmos w=0.3u l=1u
+xmrelipl release_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
+xmrelin release_edge request release_down vss sg13_hv_nmos w=0.3u l=1u
+xmrelinl1 release_down nbias release_foot vss sg13_lv_nmos w=0.3u l=7u
+xmrelinl2 release_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
+xcreleaseedge release_edge vss cap_cmim w=26u l=26u
+xcrelease release_edge release_kick cap_cmim w=36.5u l=36.5u
+xmrelleak1 release_kick nbias release_leak_1 vss sg13_lv_nmos w=0.15u l=10u
+xmrelleak2 release_leak_1 nbias release_leak_2 vss sg13_lv_nmos w=0.15u l=10u
+xmrelleak3 release_leak_2 nbias release_leak_3 vss sg13_lv_nmos w=0.15u l=10u
+xmrelleak4 release_leak_3 nbias release_leak_4 vss sg13_lv_nmos w=0.15u l=10u
+xmrelleak5 release_leak_4 nbias release_leak_5 vss sg13_lv_nmos w=0.15u l=10u
+xmrelleak6 release_leak_5 nbias vss vss sg13_lv_nmos w=0.15u l=10u
 
 * SEQUENCER
 * Every stage is starved to about 1 nA into 1 pF, so that no node slews faster than about

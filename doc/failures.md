@@ -108,7 +108,8 @@ run (inp, gn, ibias, vbn), and small changes anywhere moved the failure or remov
   or a 1 us step limit passed, which pointed at the step size rather than at any one device.
 - Fix: every stage of the block is starved to about 1 nA and loaded with 1 pF, and the decks
   with the block limit the step to 10 us. Stage currents of 10 nA into 100 fF still failed at
-  10 us; 1 nA into 1 pF passed start-up and both electrode steps at every corner.
+  10 us, and so did a supply detector whose pull-down was not starved, during the vdd ramp at
+  slow_cold.
 
 ## Fast restore: the follower through S2 had no phase margin
 With S2 closed the OTA is a follower whose feedback passes S2 into Cin. Loop-gain runs with a
@@ -133,3 +134,16 @@ ground on vss.
 An sg13_lv_nmos of 0.3/1 um passes 3.4 nA at Vgs = 0 at fast_hot, more than the 1 nA stage
 currents. Every device of the block that must stay off against a starved node is thick
 oxide (0.1 to 3 pA at fast_hot); thin-oxide NMOS only carry bias currents.
+
+## Fast restore: mismatch samples at slow_cold lost their operating point again
+With the overload detector wired to the timer, samples 14 and 19 of 30 at slow_cold (the
+samples whose pseudo-resistors pass 1e16 Ohm) fell back to ngspice's transient operating
+point in the cmrr and offset benches, and one fast_hot sample of the ota bench lost the OTA's
+follower. With the same block and its switch gates tied, the samples still failed; with the
+detector's common-gate device removed, they converged.
+- Cause: a DC path from out through the detector into the timer closes a loop through the
+  switches and the OTA around the TOhm input nodes, and Newton's gmin steps cannot follow it.
+  A current into out that is exponential in out (the common-gate source on out) made it worse.
+- Fix: out drives only the gate of a thick-oxide follower, and the overload clears the timer
+  through 2 pF coupling capacitors, on its onset and again on each release while it lasts. At
+  DC nothing from out reaches the timer. All four samples converge by gmin stepping.
