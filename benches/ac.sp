@@ -37,7 +37,7 @@ if $?op_good
     echo "low-pass corner above 1 MHz, outside the sweep"
   end
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref, in the operating point or during the analysis"
+  echo "operating point off: gp, gn or out more than 50 mV from vref in the operating point or during the analysis, or the restore not released"
 end
 .endc
 .end
