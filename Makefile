@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TONE_RUN := build/signoff/ascivo.sim.tone/spec/tone/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists layout extracted layout-png record recovery crossings rules test unit signoff pending clean
+.PHONY: all netlists layout extracted layout-png record crossings rules test unit signoff pending clean
 
 all: netlists
 
@@ -30,14 +30,10 @@ record: netlists
 	signoff sim signoff/ascivo.toml tone --corner tt
 	$(PYTHON) scripts/plot_tone.py $(TONE_RUN)/tone_out.txt build/tone_tt.png
 
-# 300 mV electrode step at each corner; recorded in doc/records.md, gates nothing
-recovery: netlists
-	-for corner in tt slow_cold fast_hot; do signoff sim signoff/ascivo.toml recovery --corner $$corner --samples 0; done
-
 # each block's shortest benches at the crossings of the specification's ranges; recorded in
 # doc/records.md, gates nothing
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ff_passives_wcs,ss_passives_bcs
-CROSSING_BENCHES := ota ac loop tone noise cmrr
+CROSSING_BENCHES := ota ac loop tone noise cmrr switch offset
 
 crossings: netlists
 	signoff sim crossings/ascivo.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0

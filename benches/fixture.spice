@@ -29,10 +29,13 @@ c1 skin pin 47n
 * from scratch and lands on the operating point that the deck checked. With the default gmin of
 * 1e-12 S, Newton stalls at slow_cold once a pseudo-resistor passes 1e15 Ohm; at 1e-15 S it
 * converges, and the nominal figures move by less than 0.1 %.
-* The fast-restore timer node charges with tens of pA, so it leaves the restore active until the
-* last gmin steps, and there the default gmin factor of 10 lost the input nodes. A factor of 3
-* lands every corner on the released point.
-.options vntol=1e-3 gmin=1e-15 gminfactor=3
+* The fast-restore block's nodes run on pA to nA, and whether gmin stepping reaches the operating
+* point of a mismatch sample turns on the step factor: the default factor of 10 lost the input
+* nodes at the nominal corners, and a factor of 3 lost 8 of 90 cmrr samples (tt sample 5 among
+* them), each of which a factor of 2, 10 or 5 found. operating_point.spice tries the factors in
+* turn through gminstep and keeps the first point that passes its check.
+.param gminstep=3
+.options vntol=1e-3 gmin=1e-15 gminfactor={gminstep}
 
 * Transients that drive the input nodes hard (a vdd ramp from zero, an electrode step, a switch
 * closing) stop with "timestep too small" at inp under the default truncation tolerance of 7.

@@ -1,4 +1,4 @@
-Ascivo switch: on-resistance of the closed restore switch S1 at its worst bias
+Ascivo switch: on-resistance of the closed restore switch S1 against the restore pulse, block current
 .include fixture.spice
 
 * SUPPLY, GROUND NEAR VREF
@@ -11,29 +11,52 @@ xbias ibias vss bias_source
 xcbias vdd vss ibias vbp vcn vcp vbn cascode_bias
 xcref vdd vss vbn vref ref_follower
 
-* RESTORE HELD BY AN OUTPUT AT 20 MV
-* Out sits under the low overload threshold, so the restore stays active and the switches
-* closed. S1 then has its source at vref and 1 mV across it, as it has at the end of a pulse,
-* and gn sits at out, so that S2 carries nothing.
+* ONE RESTORE PULSE FROM AN OVERLOAD
+* Out rests at vref and falls to 20 mV above vss from 0.4 to 0.41 s, under the low overload
+* threshold, so the detector starts one restore, which then runs out on its timer. The first
+* 0.4 s let a power-on restore run out where the block's operating point is not the released
+* one (fast_hot, where ngspice falls back to a transient operating point); the last closing
+* and opening of the switches are the overload's pulse. During the pulse S1 has its source at vref
+* and 1 mV across it, as it has at the end of a pulse (its worst bias, design review R3), and
+* gn sits at out, so that S2 carries nothing. The out source is a bench element; the block
+* itself has none.
 eref vcopy vss vref vss 1
-vout shutout vss dc 20m
+bout shutout vss v = (time > 0.4) && (time < 0.41) ? 20m : v(vcopy, vss)
 vgp shutgp vcopy dc -1m
 vgn shutgn shutout dc 0
-xshut vdd vss vbn vcopy shutout shutgp shutgn fast_restore
+* The block has a supply source of its own, so that its current reads apart from the bias
+* network's and the reference's.
+vddr vddr vss {vdd}
+xshut vddr vss vbn vcopy shutout shutgp shutgn fast_restore
 
 .control
 op
 let supply = v(vdd) - v(vss)
-let gate_v = v(xshut.switch_gate) - v(vss)
-let closed = (gate_v lt 0.5 * supply) and (v(xshut.bridge) - v(vss) gt 0.9 * supply)
-let ron = 1e-6 * 1m / abs(i(vgp))
-let ron_cin = 1e3 * ron * 1e6 * 30p
-echo "gate_v = $&gate_v"
-if closed
+set supply_v = $&supply
+reset
+save v(xshut.switch_gate) v(vss) v(vdd) i(vgp) i(vddr)
+tran 0.1m 1 0 10u
+let gate = v(xshut.switch_gate) - v(vss)
+let half = $supply_v / 2
+meas tran t_close when gate=half fall=last
+meas tran t_open when gate=half rise=last
+meas tran gate_end find gate at=1
+meas tran idd_block avg i(vddr) from=0.9 to=1
+let restore_ua = -1e6 * idd_block
+let pulse_ms = 1e3 * (t_open - t_close)
+let i_s1 = abs(i(vgp))
+meas tran i_closed max i_s1 from=$&t_close to=$&t_open
+let ron = 1e-6 * 1m / i_closed
+let ron_cin_ms = 1e3 * ron * 1e6 * 30p
+let settle_pct = 100 * ron_cin_ms / pulse_ms
+echo "pulse_ms = $&pulse_ms"
+if (t_close gt 0.4) and (t_open gt t_close) and (gate_end gt 0.9 * $supply_v)
   echo "ron_mohm = $&ron"
-  echo "ron_cin_ms = $&ron_cin"
+  echo "ron_cin_ms = $&ron_cin_ms"
+  echo "settle_pct = $&settle_pct"
+  echo "restore_ua = $&restore_ua"
 else
-  echo "restore not held by the low output"
+  echo "no restore pulse after the overload at 0.4 s, or the restore not released at the end"
 end
 .endc
 .end

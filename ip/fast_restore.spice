@@ -146,9 +146,10 @@ xclate late vss cap_cmim w=26u l=26u
 
 * ON LEVEL OF THE PMOS SWITCHES
 * A replica of the switch sets the closed gate, so that the closed switch is UT over a fixed
-* current: 90 MOhm at tt, 44 MOhm at fast_hot. The follower loop that S2 closes has 6 deg of
-* phase margin near 1 MOhm and 57 deg at 40 MOhm, and the gate on vss would give 0.9 MOhm at
-* tt. At slow_cold the replica's gate rests near vss and the switch is 350 MOhm.
+* current: 83 MOhm at tt, 41 MOhm at fast_hot (switch bench, source at vref, 1 mV across). The
+* follower loop that S2 closes has 6 deg of phase margin near 1 MOhm and 57 deg at 40 MOhm, and
+* the gate on vss would give 0.9 MOhm at tt. At slow_cold the replica's gate rests near vss and
+* the switch is 153 MOhm, 4.6 ms with Cin against a 309 ms pulse.
 xmonref switch_on switch_on vref vref sg13_hv_pmos w=40u l=0.4u ng=10 ; five xms1, so that xms1 passes 1/5 of the sink current
 xmonsink1 switch_on nbias switch_on_foot vss sg13_lv_nmos w=0.15u l=10u ; 1.4 nA at tt, 3.3 nA at fast_hot
 xmonsink2 switch_on_foot nbias vss vss sg13_lv_nmos w=0.15u l=10u
@@ -184,9 +185,11 @@ xcbridge bridge vss cap_cmim w=26u l=26u
 * SWITCHES
 * No n+ diffusion touches gp or gn: a junction to the substrate there leaks 24 aA at ss, 0 C,
 * 0.24 V against a 1e16 Ohm pseudo-resistor. Each PMOS sits in a well at the potential of
-* its node, so the junction on gp or gn sees no bias.
+* its node, so the junction on gp or gn sees no bias. S2a's well is on vref, where the open
+* switch's middle node sits through the clamp: on middle, a well that only off devices define
+* while Newton iterates, the operating point of 6 of 30 fast_hot mismatch samples was not found.
 xms1 gp switch_gate vref vref sg13_hv_pmos w=8u l=0.4u ng=2 ; S1, drain on gp shares one diffusion
-xms2a gn switch_gate middle middle sg13_hv_pmos w=8u l=0.4u ng=2 ; S2a, twin of S1 so that their charges cancel at out
+xms2a gn switch_gate middle vref sg13_hv_pmos w=8u l=0.4u ng=2 ; S2a, twin of S1 so that their charges cancel at out
 xms2b middle bridge out vss sg13_hv_nmos w=0.3u l=0.45u ; S2b, MOhm beside S2a, minimum charge
-xms2c middle clamp vref vss sg13_hv_nmos w=0.3u l=0.45u ; clamp holds the well of S2a at vref while open
+xms2c middle clamp vref vss sg13_hv_nmos w=0.3u l=0.45u ; clamp holds middle at vref while open
 .ends

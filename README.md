@@ -5,7 +5,9 @@ A capacitively coupled amplifier of 40 dB is built around a transconductance-enh
 folded-cascode (TRFC) OTA. A floating voltage source (MB) splits the tail current (1-x):x between an
 inner and an outer thick-oxide PMOS pair, and the outer pair feeds 3:1 recycling mirrors. A cascode
 bias network, back-to-back PMOS pseudo-resistors and an rppd divider with a source-follower
-reference complete the channel.
+reference complete the channel, and a fast-restore block closes switches across the
+pseudo-resistors at power-up and on an overload, so that the channel recovers in a fraction of a
+second at every corner.
 
 ```
  e+ --[10k||47n]-- inp --||Cin 30p--+-- gp ----------------(+)\
@@ -15,28 +17,39 @@ reference complete the channel.
                                     +--[pseudo_res]--------------------- +
                                     +--||Cf 300f------------------------ +
  1 uA --[100M||1p]-- ibias -> cascode_bias -> vbp vcn vcp vbn -> trfc_ota; vbn -> ref_follower -> vref
+ fast_restore (vbn, vref, out): S1 gp-vref and S2 gn-out, closed at power-up and on an overload of out
 ```
 
 ## Results
 
-Every figure below comes from the schematic (kit models, estimated wire loads) in
-`signoff run signoff/ascivo.toml`, at the three corners of the specification: tt (1.2 V, 27 C),
-slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). They were taken before the OTA core
-was drawn and have not been rerun on its extracted netlist yet.
+Channel rows come from `signoff run signoff/ascivo.toml` with the OTA on the extracted netlist
+of its drawn core (Magic, parallel fingers merged by `make extracted`) and every other block on
+its schematic ("extracted"); the last two rows come from the switch bench of the same run, the
+restore block alone on its schematic. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and
+fast_hot (ff, 1.32 V, 70 C).
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| recorded gain, 1 mV at 10 Hz (tone) | 39 to 41 dB | 39.80 | 39.83 | 39.63 |
-| midband gain at 10 Hz (ac) | 39 to 41 dB | 39.82 | 39.83 | 39.74 |
-| input noise, 0.5 to 250 Hz | at most 6 uVrms (3 at tt, stretch) | 2.19 | 2.08 | 2.76 |
-| high-pass corner | at most 0.7 Hz | 0.011 | 0.00066 | 0.43 |
-| low-pass corner | at least 300 Hz | 25.4 k | 25.6 k | 24.5 k |
-| loop-gain phase margin | at least 60 deg | 86.1 | 86.2 | 86.2 |
-| CMRR at 50 Hz, worst of 30 mismatch samples | at least 55 dB | 78.5 | 76.5 | 78.1 |
-| supply current, bias included | at most 10 uA | 8.22 | | |
+| row | limit | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|
+| recorded gain, 1 mV at 10 Hz (tone) | 39 to 41 dB | 39.87 | 39.89 | 39.70 | extracted |
+| midband gain at 10 Hz (ac) | 39 to 41 dB | 39.89 | 39.89 | 39.81 | extracted |
+| input noise, 0.5 to 250 Hz | at most 6 uVrms (3 at tt, stretch) | 2.17 | 2.06 | 2.73 | extracted |
+| high-pass corner | at most 0.7 Hz | 0.011 | 0.00066 | 0.43 | extracted |
+| low-pass corner | at least 300 Hz | 26.4 k | 26.4 k | 25.5 k | extracted |
+| loop-gain phase margin | at least 60 deg | 84.92 | 85.14 | 84.92 | extracted |
+| CMRR at 50 Hz, worst of 30 mismatch samples | at least 55 dB | 79.1 | 77.5 | 78.0 | extracted |
+| supply current, bias included | at most 10 uA | 8.27 | | | extracted |
+| start-up after a 1 ms vdd ramp | at most 1000 ms | 14.7 | 6.3 | 2.4 | extracted |
+| recovery from a 300 mV electrode step | at most 1 s | 0.030 | 0.127 | 0.012 | extracted |
+| output step as the restore opens | at most 10 mV | 0.40 | 0.20 | 0.53 | extracted |
+| DC shift of gp, gn with the switches open, 30 samples | at most 20 mV | 0.24 | 0.71 | 0.74 | extracted |
+| R_on x Cin of the closed switch, of the restore pulse | at most 20 % | 1.9 | 1.5 | 3.2 | schematic |
+| restore block's supply current | at most 0.5 uA at tt | 0.057 | | | schematic |
 
-The Python model (use case 3) is not built yet. signoff/pending lists every row and part that
-is still open, with its reason; CI prints it.
+The OTA core alone is signed off in signoff/trfc_ota.toml (SIGNOFF PASS): DRC and LVS clean,
+phase margin 84.92 / 85.13 / 84.92 deg on Magic's own netlist. doc/datasheet.md has every row,
+doc/records.md the corner crossings (every row met at all six), doc/design_review.rst the
+review table and doc/failures.md the design failures. The Python model (use case 3) is not built
+yet: signoff/pending lists it with its reason, and CI prints that list.
 
 ## Layout of the OTA core
 
@@ -73,7 +86,8 @@ python3 -m pip install -r requirements.txt && make test     # unit tests, then s
 ```
 
 While designing, run one bench at one corner, for example
-`signoff sim signoff/ascivo.toml ac --corner slow_cold --samples 0`.
+`signoff sim signoff/ascivo.toml ac --corner slow_cold --samples 0`. `make crossings` runs each block's
+shortest benches at the six crossings of the specification's ranges (outside CI, doc/records.md).
 
 ## Layout of the repository
 
@@ -82,7 +96,7 @@ While designing, run one bench at one corner, for example
 | ip/ | one hand-written SPICE subcircuit a block; coupling_caps.spice is generated by scripts/gen_coupling_caps.py |
 | benches/ | plain ngspice decks, one a bench, and the shared fixture (electrodes, bias source, load) |
 | signoff/ | the configuration, the locked limits and the pending list |
-| layout/ | the KLayout script that draws the OTA core, and the one that renders its picture |
+| layout/ | the KLayout script that draws the OTA core, the one that renders its picture, the own count of two kit rules (check_rules.py) and the merge of the extracted fingers (merge_parallel.py) |
 | model/ | the noise integrator used by the noise bench |
 | tests/ | unit tests of the project's own measurements; test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design failures, recorded runs, plots |

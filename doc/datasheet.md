@@ -2,16 +2,20 @@
 
 Ascivo amplifies the difference of two ECG electrodes by 40 dB between a sub-hertz high-pass
 corner and about 25 kHz, with an input-referred noise near 2 uVrms from 0.5 to 250 Hz. The channel
-runs from 1.08 to 1.32 V and 0 to 70 C on IHP SG13G2 and draws 8.2 uA at 1.2 V including its 1 uA
-bias current. All figures here are from the schematic (`signoff run signoff/ascivo.toml`); the OTA
-core is not drawn yet.
+runs from 1.08 to 1.32 V and 0 to 70 C on IHP SG13G2 and draws 8.3 uA at 1.2 V including its 1 uA
+bias current. A fast-restore block brings the input nodes back within 0.13 s after power-up or a
+300 mV electrode step. The channel's figures here come from `signoff run signoff/ascivo.toml`
+with the OTA on the extracted netlist of its drawn core (layout/trfc_ota.py, Magic extraction
+with parallel fingers merged, `make extracted`) and every other block on its schematic; the
+column "source" says so for each row.
 
 ## Circuit
 
 The input capacitors (Cin, 30 pF a side) couple the electrodes to the OTA inputs gp and gn. The
 feedback capacitors (Cf, 300 fF) set the gain Cin/Cf = 100. Back-to-back PMOS pseudo-resistors tie
 gp to vref and gn to the output, so the output rests at vref and the electrode offset never
-reaches the amplifier. The channel has no logic and needs no clock.
+reaches the amplifier. The channel needs no clock: its restore logic is a handful of starved
+transistor stages inside ip/fast_restore.spice.
 
 The OTA is a PMOS-input TRFC. The tail M0 feeds node t. The inner pair (M1a, M2a) sits on t, and
 the floating voltage source MB drops the outer pair (M1b, M2b) to node s. MB's gate is the gate of
@@ -27,7 +31,8 @@ cascode mirror (M5 to M10) folds to the single-ended output.
 | pseudo-resistor | ip/pseudo_res.spice | a b | 0 |
 | reference | ip/ref_follower.spice | vdd vss vbn vref | 0.5 uA |
 | coupling capacitors | ip/coupling_caps.spice (generated) | inp inn gp gn out vref | 0 |
-| channel | ip/ecg_channel.spice | vdd vss inp inn out ibias | 8.2 uA in all |
+| fast restore | ip/fast_restore.spice | vdd vss vbn vref out gp gn | 0.057 uA |
+| channel | ip/ecg_channel.spice | vdd vss inp inn out ibias | 8.27 uA in all |
 
 The bias input takes 1 uA drawn out of ibias. The output is meant for a sampling stage of about
 5 pF. Its noise band reaches the low-pass corner near 25 kHz, so the sampling stage must
@@ -47,24 +52,52 @@ Source: tone and ota benches, nominal runs.
 
 ## Results
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| recorded gain, 1 mV at 10 Hz (dB) | 39 to 41 | 39.80 | 39.83 | 39.63 |
-| output range during the tone (V) | | 0.353 to 0.549 | 0.265 to 0.461 | 0.458 to 0.654 |
-| midband gain at 10 Hz (dB) | 39 to 41 | 39.82 | 39.83 | 39.74 |
-| input noise, 0.5 to 250 Hz (uVrms) | at most 6 | 2.19 | 2.08 | 2.76 |
-| noise density at 10 Hz (nV/rtHz) | | 267 | 256 | 307 |
-| high-pass corner (Hz) | at most 0.7 | 0.011 | 0.00066 | 0.43 |
-| low-pass corner (kHz) | at least 0.3 | 25.4 | 25.6 | 24.5 |
-| loop crossover (kHz) | | 22.7 | 23.0 | 21.5 |
-| loop-gain phase margin (deg) | at least 60 | 86.1 | 86.2 | 86.2 |
-| CMRR at 50 Hz, worst of 30 samples (dB) | at least 55 | 78.5 | 76.5 | 78.1 |
-| supply current at 1.2 V, 27 C (uA) | at most 10 | 8.22 | | |
-| input leakage at vref (fA) | at most 10 | 0.002 | 0.006 | 0.004 |
+"extracted" means the OTA's extracted netlist with every other block on its schematic; runs are
+`signoff run signoff/ascivo.toml` (channel rows) and its switch bench (the restore block alone,
+schematic).
 
-The stretch row (noise at most 3 uVrms at tt) is met at 2.19 uVrms. The noise runs keep the
+| row | limit | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|
+| recorded gain, 1 mV at 10 Hz (dB) | 39 to 41 | 39.87 | 39.89 | 39.70 | extracted |
+| output range during the tone (V) | | 0.352 to 0.550 | 0.264 to 0.462 | 0.457 to 0.655 | extracted |
+| midband gain at 10 Hz (dB) | 39 to 41 | 39.89 | 39.89 | 39.81 | extracted |
+| input noise, 0.5 to 250 Hz (uVrms) | at most 6 | 2.17 | 2.06 | 2.73 | extracted |
+| high-pass corner (Hz) | at most 0.7 | 0.011 | 0.00066 | 0.43 | extracted |
+| low-pass corner (kHz) | at least 0.3 | 26.4 | 26.4 | 25.5 | extracted |
+| loop crossover (kHz) | | 23.4 | 23.6 | 22.2 | extracted |
+| loop-gain phase margin (deg) | at least 60 | 84.92 | 85.14 | 84.92 | extracted |
+| CMRR at 50 Hz, worst of 30 samples (dB) | at least 55 | 79.1 | 77.5 | 78.0 | extracted |
+| supply current at 1.2 V, 27 C (uA) | at most 10 | 8.27 | | | extracted |
+| start-up after a 1 ms vdd ramp (ms) | at most 1000 | 14.7 | 6.3 | 2.4 | extracted |
+| recovery from a 300 mV electrode step (s) | at most 1 | 0.030 | 0.127 | 0.012 | extracted |
+| output step at release (mV) | at most 10 | 0.40 | 0.20 | 0.53 | extracted |
+| restore pulse after an overload (ms) | | 132 | 309 | 38 | extracted |
+| DC shift of gp and gn, open switches, worst of 30 samples (mV) | at most 20 | 0.24 | 0.71 | 0.74 | extracted |
+| input leakage at vref, open switches included (fA) | at most 10 | 0.0084 | 0.0076 | 0.0048 | extracted |
+| restore pulses from the 1 mV tone | 0 | 0 | 0 | 0 | extracted |
+| restore pulses from a 3 mV, 10 Hz input | 0 | 0 | | | extracted |
+| output-branch current, worst of 30 samples (nA) | at least 220 | 357 | 347 | 424 | extracted |
+| closed S1, R_on (MOhm) | | 83 | 153 | 41 | schematic |
+| R_on x Cin against the restore pulse (%) | at most 20 | 1.9 | 1.5 | 3.2 | schematic |
+| restore block's supply current (uA) | at most 0.5 at tt | 0.057 | | | schematic |
+
+The stretch row (noise at most 3 uVrms at tt) is met at 2.17 uVrms. The noise runs keep the
 electrode resistors noiseless; their own noise over the band is about 0.3 uVrms (4kT of
-2 x 10 kOhm over 250 Hz, hand estimate), which adds in quadrature.
+2 x 10 kOhm over 250 Hz, hand estimate), which adds in quadrature. In five fast_hot mismatch
+samples of the CMRR and DC-shift rows ngspice finds no DC operating point, and the figure rests
+on the end of a 0.4 s start-up transient instead (doc/failures.md).
+
+## Fast restore
+
+S1 joins gp to vref and S2 joins gn to out, each across its pseudo-resistor. A supply detector
+and a timer (about 20 pA into 7.6 pF) hold both closed for 43 to 310 ms after vdd passes the
+detector's threshold (0.70 V at tt, 0.89 V at slow_cold), and an overload detector on out
+(85 to 125 mV above vss, 65 to 70 mV under vdd) starts a pulse of 38 to 309 ms. A
+four-stage sequencer closes S1 and S2a first, then opens the clamp that holds S2's middle node at
+vref, then closes S2b, and opens them in the reverse order. The closed gate comes from a replica
+of the switch that carries a fixed current, so R_on stays in tens of MOhm, where the follower
+that S2 closes around the OTA keeps its phase margin. Both switches are thick-oxide PMOS in
+wells on vref, so no junction on gp or gn sees a bias.
 
 ![recorded tone at tt](tone_tt.png)
 
@@ -91,12 +124,30 @@ recomputed from SG13G2 simulation. The changes and their reasons:
 - A single-ended output driving 5 pF instead of 30 pF; the channel's feedback factor of about
   1/115 sets a loop crossover near 22 kHz.
 - Supply 1.2 V, as the specification sets, instead of 0.5 V.
+- A fast-restore block (ip/fast_restore.spice), which the published amplifier does not have. A
+  300 mV electrode step left the output clipped 19 s later at tt and 122 mV off at fast_hot,
+  because a back-to-back pseudo-resistor passes only its off current once a large voltage stands
+  across it; with the block the output is back within 20 mV of vref after 0.13 s at worst
+  (slow_cold).
+
+## Layout of the OTA core
+
+![OTA core](trfc_ota_layout.png)
+
+`make layout` draws the core with layout/trfc_ota.py from the kit's SG13_dev PCells: 210.5 by
+214.5 um (45163 um2). The input quad is one common-centroid array (ABBA/BAAB rows with dummies at
+the row ends) in one well on t; the 3:1 recycling mirrors are 4 by 4 arrays with M3b (M4b) in the
+centre of its M3a (M4a) units. signoff/trfc_ota.toml signs it off: DRC clean, LVS match, the
+phase margin on Magic's own extracted netlist 84.92 to 85.13 deg over the three corners, and the project's own count of
+the LU.b and wide-line space rules (layout/check_rules.py) at zero. The picture is drawn by
+`make layout-png`.
 
 ## Known limits
 
 - The high-pass corner spreads from 0.00066 Hz (slow_cold) to 0.43 Hz (fast_hot), which follows the
-  off current of the pseudo-resistor. After a 300 mV electrode step the output needs more than
-  19 s to come back within 10 mV of vref, even at fast_hot (doc/records.md); at slow_cold, where the small-signal time
-  constant alone is 240 s, the transient does not simulate yet. A
-  corner-tracking pseudo-resistor or a fast-settling path is not built yet.
-- The model of use case 3 and the drawn OTA core are not built yet.
+  off current of the pseudo-resistor. Small steps that stay within the overload thresholds settle
+  with that time constant (240 s at slow_cold); only an overload or power-up starts a restore.
+- The bias network, the reference, the coupling capacitors, the pseudo-resistors and the
+  fast-restore block are not drawn; their figures are from the schematic with estimated wire
+  loads (200 fF on each input route).
+- The Python model of use case 3 is not built yet (signoff/pending).

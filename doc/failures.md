@@ -110,15 +110,15 @@ On the extracted OTA it voided 32 of 90 CMRR samples.
 - Fix: the check bounds the voltage across each pseudo-resistor by the sum of its two vds and
   holds it to the operating-point window of 50 mV.
 
-## Still open
-The nominal pseudo-resistance at slow_cold gives a small-signal time constant of 240 s with Cf, so
-the output needs minutes after power-up or an electrode step. `make recovery` (doc/records.md)
-applies a 300 mV electrode step: 19 s later the output is still clipped at tt and 122 mV below
-vref at fast_hot, because the reverse device of each pseudo-resistor pair limits the discharge
-current to its off current. At slow_cold ngspice stops with "timestep too small" at node inp as the
-step begins; runs with a smooth tanh edge or looser tolerances stopped the same way. A
-pseudo-resistor whose resistance tracks a bias current, or a fast-settling path, is not built yet
-(signoff/pending).
+## Large-signal recovery took minutes
+The nominal pseudo-resistance at slow_cold gives a small-signal time constant of 240 s with Cf.
+A 300 mV electrode step (tone fixture, schematic) left the output clipped 19 s later at tt and
+122 mV below vref at fast_hot; at slow_cold ngspice stopped at the step (the trtol entry above).
+- Cause: the reverse device of each back-to-back pair passes only its off current once a large
+  voltage stands across the pair, so the input nodes discharge far slower than 1/(2 pi f_hp).
+- Fix: ip/fast_restore.spice, switches across both pseudo-resistors, closed by a power-on
+  reset and by an overload detector on out. The recovery row (benches/recovery.sp) and the
+  locked start-up row gate the result at every corner; the figures are in doc/datasheet.md.
 
 ## Bias network and reference (block benches)
 - A plain NMOS diode for vbn gave units of 0.21 to 0.26 uA, because the lv NMOS current rises 4 to
@@ -159,8 +159,10 @@ With S2 closed the OTA is a follower whose feedback passes S2 into Cin. Loop-gai
 resistor for S2 gave 40 deg at 16 kOhm, 6 deg at 1 MOhm, 25 deg at 7 MOhm and 57 deg at
 40 MOhm at fast_hot. The PMOS switch with its gate on vss is 0.9 MOhm at tt.
 - Fix: the closed gate of S1 and S2a sits on a replica of the switch that carries a fixed
-  current (xmonref), so the closed switch is 44 to 90 MOhm at tt and fast_hot. At slow_cold
-  the replica's gate rests on vss and the switch is 350 MOhm.
+  current (xmonref), so the closed switch is 41 to 83 MOhm at fast_hot and tt. At slow_cold
+  the replica's gate rests on vss and the switch is 153 MOhm (switch bench, source at vref and
+  1 mV across; the block's first figures of 44, 90 and 350 MOhm came from a DC bench whose held
+  restore the later block no longer has).
 
 ## Fast restore: the clamp and S2b shorted out to vref
 Opening S2b and closing the clamp on the same edge joined out to vref for a moment and left
@@ -190,3 +192,35 @@ detector's common-gate device removed, they converged.
 - Fix: out drives only the gate of a thick-oxide follower, and the overload clears the timer
   through 2 pF coupling capacitors, on its onset and again on each release while it lasts. At
   DC nothing from out reaches the timer. All four samples converge by gmin stepping.
+
+## Fast restore: mismatch samples at fast_hot lost their operating point
+With the block in place, signoff's run found no operating point in 8 of 90 cmrr and offset
+samples (tt sample 5 among them) under the shared gmin factor of 3, and in 6 of 30 fast_hot
+samples under every factor from 1.3 to 40. ngspice's 10 us transient fallback left out at vdd and
+the check voided the runs. More Newton iterations, more gmin or source steps, tighter abstol or
+vntol, another pivot tolerance and the KLU solver did not help.
+- Cause: gmin stepping does not follow the channel and the block to the released point from
+  zero. With the block's and the OTA's nodes set from a settled transient as nodesets, Newton
+  converged at once; rounding any of several OTA nodes' nodesets to 50 mV lost the point again,
+  so no fixed first guess serves every sample. Changing one wire in the block (S2b's drain, the
+  low detector's gate, S2a's well) rescued some samples and not others.
+- Fix, in three parts. The operating-point check tries the gmin factors 3, 2, 10 and 5 in
+  turn, after which all 30 samples at tt and at slow_cold converge. S2a's well sits on vref
+  instead of middle, which the clamp holds at vref while the switch is open, so the open
+  junctions see the same bias (fast_hot sample 5 converges). Where every factor fails,
+  ngspice's transient fallback runs 0.4 s in 5 us steps instead of 10 us, so the power-on
+  restore runs out and the input nodes settle (10 us steps stopped at inp in fast_hot sample
+  25). Five fast_hot samples take that path. It is not the DC point: in fast_hot sample 9 it
+  puts gn 0.46 mV from out, where the DC point found from the nodesets puts it 0.12 mV. All 30
+  fast_hot samples of cmrr and offset then give a figure: CMRR 77.97 dB at worst, shift
+  0.74 mV at worst (`signoff sim signoff/ascivo.toml offset cmrr --corner fast_hot --samples
+  30`, extracted OTA). The fallback costs about 2.5 minutes of CPU a run, and signoff notes each
+  run that used it.
+
+## Switch bench: the held restore was gone
+The first switch bench held out at 20 mV and read S1's current at the operating point, where an
+overload kept the restore active. Once the overload cleared the timer only through coupling
+capacitors, the DC point is always the released one, and the bench printed no figure.
+- Fix: the bench runs a transient: out falls to 20 mV for 10 ms at 0.4 s, the block starts one
+  restore, and S1's current with 1 mV across it during that pulse gives R_on. It prints the
+  pulse length and R_on x Cin in percent of it (row switch_settle).
