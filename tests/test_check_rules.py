@@ -58,21 +58,6 @@ def test_metal1_narrow_line_too_close(tmp_path, side):
     assert wide(rule_cases.line_pair("metal1", 0.5, 0.2, 0.2, 2.0, side), tmp_path, "metal1") == 1
 
 
-@pytest.mark.parametrize("gap, count", [(0.21, 1), (0.22, 0)])
-def test_metal1_space_threshold(tmp_path, gap, count):
-    assert wide(rule_cases.line_pair("metal1", 0.5, 0.2, gap, 2.0, "right"), tmp_path, "metal1") == count
-
-
-@pytest.mark.parametrize("width, count", [(0.30, 0), (0.31, 1)])
-def test_metal1_width_threshold(tmp_path, width, count):
-    assert wide(rule_cases.line_pair("metal1", width, 0.2, 0.2, 2.0, "left"), tmp_path, "metal1") == count
-
-
-@pytest.mark.parametrize("run_um, count", [(1.0, 0), (1.01, 1)])
-def test_metal1_run_threshold(tmp_path, run_um, count):
-    assert wide(rule_cases.line_pair("metal1", 0.5, 0.2, 0.2, run_um, "below"), tmp_path, "metal1") == count
-
-
 @pytest.mark.parametrize("overlap, count", [(1.0, 0), (1.01, 1)])
 def test_metal1_run_is_the_overlap_of_staggered_lines(tmp_path, overlap, count):
     assert wide(rule_cases.staggered_pair("metal1", 0.5, 0.2, 0.2, overlap), tmp_path, "metal1") == count
@@ -93,19 +78,6 @@ def test_metaln_narrow_line_too_close(tmp_path, metal, side):
     assert wide(rule_cases.line_pair(metal, 0.5, 0.2, 0.23, 2.0, side), tmp_path, metal) == 1
 
 
-@pytest.mark.parametrize("gap, count", [(0.23, 1), (0.24, 0)])
-def test_metal2_space_threshold(tmp_path, gap, count):
-    assert wide(rule_cases.line_pair("metal2", 0.5, 0.2, gap, 2.0, "above"), tmp_path, "metal2") == count
-
-
-@pytest.mark.parametrize("width, count", [(0.39, 0), (0.40, 1)])
-def test_metal2_width_threshold(tmp_path, width, count):
-    assert wide(rule_cases.line_pair("metal2", width, 0.2, 0.22, 2.0, "right"), tmp_path, "metal2") == count
-
-
-@pytest.mark.parametrize("run_um, count", [(1.0, 0), (1.01, 1)])
-def test_metal2_run_threshold(tmp_path, run_um, count):
-    assert wide(rule_cases.line_pair("metal2", 0.5, 0.2, 0.22, run_um, "left"), tmp_path, "metal2") == count
 
 
 # LINES WIDER THAN 10 UM (M1.f, Mn.f)
@@ -113,21 +85,6 @@ def test_metal2_run_threshold(tmp_path, run_um, count):
 @pytest.mark.parametrize("side", SIDES)
 def test_very_wide_line_needs_0p6(tmp_path, metal, side):
     assert wide(rule_cases.line_pair(metal, 12.0, 0.4, 0.5, 20.0, side), tmp_path, metal) == 1
-
-
-@pytest.mark.parametrize("width, count", [(10.0, 0), (10.01, 1)])
-def test_very_wide_width_threshold(tmp_path, width, count):
-    assert wide(rule_cases.line_pair("metal3", width, 0.4, 0.5, 20.0, "right"), tmp_path, "metal3") == count
-
-
-@pytest.mark.parametrize("run_um, count", [(10.0, 0), (10.01, 1)])
-def test_very_wide_run_threshold(tmp_path, run_um, count):
-    assert wide(rule_cases.line_pair("metal3", 12.0, 0.4, 0.5, run_um, "below"), tmp_path, "metal3") == count
-
-
-@pytest.mark.parametrize("gap, count", [(0.59, 1), (0.6, 0)])
-def test_very_wide_space_threshold(tmp_path, gap, count):
-    assert wide(rule_cases.line_pair("metal1", 12.0, 0.4, gap, 20.0, "left"), tmp_path, "metal1") == count
 
 
 def test_very_wide_line_close_breaks_both_rules(tmp_path):
@@ -140,23 +97,39 @@ def test_topmetal2_line_too_close(tmp_path, side):
     assert wide(rule_cases.line_pair("topmetal2", 6.0, 2.0, 4.0, 60.0, side), tmp_path, "topmetal2") == 1
 
 
-@pytest.mark.parametrize("gap, count", [(4.99, 1), (5.0, 0)])
-def test_topmetal2_space_threshold(tmp_path, gap, count):
-    assert wide(rule_cases.line_pair("topmetal2", 6.0, 2.0, gap, 60.0, "right"), tmp_path, "topmetal2") == count
-
-
-@pytest.mark.parametrize("width, count", [(5.0, 0), (5.01, 1)])
-def test_topmetal2_width_threshold(tmp_path, width, count):
-    assert wide(rule_cases.line_pair("topmetal2", width, 2.0, 4.0, 60.0, "left"), tmp_path, "topmetal2") == count
-
-
-@pytest.mark.parametrize("run_um, count", [(50.0, 0), (50.01, 1)])
-def test_topmetal2_run_threshold(tmp_path, run_um, count):
-    assert wide(rule_cases.line_pair("topmetal2", 6.0, 2.0, 4.0, run_um, "above"), tmp_path, "topmetal2") == count
-
-
 def test_topmetal2_inside_ind_is_not_checked(tmp_path):
     assert wide(rule_cases.wide_inside_ind(), tmp_path, "topmetal2") == 0
+
+
+# THRESHOLDS OF EACH RULE
+# Each row moves one of gap, width or run across the rule's threshold, the other two held:
+# rule, metal, wide line's width, second line's width, gap, run, side, value moved, its two
+# values and the count each must give.
+THRESHOLDS = [
+    ("M1.e", "metal1", 0.5, 0.2, 0.2, 2.0, "right", "gap", [(0.21, 1), (0.22, 0)]),
+    ("M1.e", "metal1", 0.5, 0.2, 0.2, 2.0, "left", "wide", [(0.30, 0), (0.31, 1)]),
+    ("M1.e", "metal1", 0.5, 0.2, 0.2, 2.0, "below", "run", [(1.0, 0), (1.01, 1)]),
+    ("Mn.e", "metal2", 0.5, 0.2, 0.22, 2.0, "above", "gap", [(0.23, 1), (0.24, 0)]),
+    ("Mn.e", "metal2", 0.5, 0.2, 0.22, 2.0, "right", "wide", [(0.39, 0), (0.40, 1)]),
+    ("Mn.e", "metal2", 0.5, 0.2, 0.22, 2.0, "left", "run", [(1.0, 0), (1.01, 1)]),
+    ("Mn.f", "metal3", 12.0, 0.4, 0.5, 20.0, "right", "wide", [(10.0, 0), (10.01, 1)]),
+    ("Mn.f", "metal3", 12.0, 0.4, 0.5, 20.0, "below", "run", [(10.0, 0), (10.01, 1)]),
+    ("M1.f", "metal1", 12.0, 0.4, 0.5, 20.0, "left", "gap", [(0.59, 1), (0.6, 0)]),
+    ("TM2.bR", "topmetal2", 6.0, 2.0, 4.0, 60.0, "right", "gap", [(4.99, 1), (5.0, 0)]),
+    ("TM2.bR", "topmetal2", 6.0, 2.0, 4.0, 60.0, "left", "wide", [(5.0, 0), (5.01, 1)]),
+    ("TM2.bR", "topmetal2", 6.0, 2.0, 4.0, 60.0, "above", "run", [(50.0, 0), (50.01, 1)]),
+]
+THRESHOLD_CASES = [
+    pytest.param(metal, dict(wide=w, narrow=n, gap=g, run=r, side=side) | {moved: value}, count,
+                 id=f"{rule}-{metal}-{moved}-{value}")
+    for rule, metal, w, n, g, r, side, moved, values in THRESHOLDS
+    for value, count in values
+]
+
+
+@pytest.mark.parametrize("metal, shape, count", THRESHOLD_CASES)
+def test_threshold(tmp_path, metal, shape, count):
+    assert wide(rule_cases.line_pair(metal, **shape), tmp_path, metal) == count
 
 
 # LU.B
