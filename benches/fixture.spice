@@ -31,9 +31,9 @@ c1 skin pin 47n
 * converges, and the nominal figures move by less than 0.1 %.
 * The fast-restore block's nodes run on pA to nA, and whether gmin stepping reaches the operating
 * point of a mismatch sample turns on the step factor: the default factor of 10 lost the input
-* nodes at the nominal corners, and a factor of 3 lost 8 of 90 cmrr samples (tt sample 5 among
-* them), each of which a factor of 2, 10 or 5 found. operating_point.spice tries the factors in
-* turn through gminstep and keeps the first point that passes its check.
+* nodes at the nominal corners, and a factor of 3 alone lost 8 of 90 cmrr samples. The
+* operating-point check (operating_point.spice) tries the factors 3, 2, 10 and 5 in turn
+* through gminstep, then a long transient fallback, and keeps the first point that passes.
 .param gminstep=3
 .options vntol=1e-3 gmin=1e-15 gminfactor={gminstep}
 

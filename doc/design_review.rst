@@ -62,7 +62,7 @@ schematics, unless the row says otherwise.
      - high
      - k = 1/2 with the replica at the bottom of the divider
      - every deck prints vref; tone prints the tail and folding-node voltages and the output range
-     - vref 0.363 / 0.449 / 0.540 V; output swing 0.265 to 0.461 V at slow_cold
+     - vref 0.363 / 0.449 / 0.540 V; output swing 0.264 to 0.462 V at slow_cold
    * - G6
      - Input capacitance of the pair against Cin sets the noise gain
      - medium

@@ -87,6 +87,12 @@ electrode resistors noiseless; their own noise over the band is about 0.3 uVrms 
 samples of the CMRR and DC-shift rows ngspice finds no DC operating point, and the figure rests
 on the end of a 0.4 s start-up transient instead (doc/failures.md).
 
+![recorded tone at tt](tone_tt.png)
+
+The plot comes from `make record` (tone bench at tt, the OTA extracted and the other blocks on
+their schematics): the output and the 1 mV input for
+the first four cycles from the settled operating point.
+
 ## Fast restore
 
 S1 joins gp to vref and S2 joins gn to out, each across its pseudo-resistor. A supply detector
@@ -98,11 +104,6 @@ vref, then closes S2b, and opens them in the reverse order. The closed gate come
 of the switch that carries a fixed current, so R_on stays in tens of MOhm, where the follower
 that S2 closes around the OTA keeps its phase margin. Both switches are thick-oxide PMOS in
 wells on vref, so no junction on gp or gn sees a bias.
-
-![recorded tone at tt](tone_tt.png)
-
-The plot comes from `make record` (tone bench at tt, schematic): the output and the 1 mV input for
-the first four cycles from the settled operating point.
 
 ## Changes from the published circuit
 

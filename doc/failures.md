@@ -1,7 +1,8 @@
 # Design failures
 
 Each failure met while designing the channel, with its cause and the fix. Figures come from
-single-block or channel runs on the schematic.
+single-block or channel runs on the schematic, or with the OTA on its extracted netlist where an
+entry says so.
 
 ## Recycling mirrors in thin-oxide NMOS lost the gain
 The first cut used sg13_lv_nmos mirrors (W/L 0.5, four devices of 10 um in series). The open-loop
