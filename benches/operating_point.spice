@@ -9,8 +9,6 @@ vss vss 0 {-vshift}
 * with "timestep too small" at slow_cold.
 vdd vdd vss dc {vdd} pwl(0u {vdd*(1 - ramp*1.00)} 50u {vdd*(1 - ramp*0.95)} 100u {vdd*(1 - ramp*0.90)} 150u {vdd*(1 - ramp*0.85)} 200u {vdd*(1 - ramp*0.80)} 250u {vdd*(1 - ramp*0.75)} 300u {vdd*(1 - ramp*0.70)} 350u {vdd*(1 - ramp*0.65)} 400u {vdd*(1 - ramp*0.60)} 450u {vdd*(1 - ramp*0.55)} 500u {vdd*(1 - ramp*0.50)} 550u {vdd*(1 - ramp*0.45)} 600u {vdd*(1 - ramp*0.40)} 650u {vdd*(1 - ramp*0.35)} 700u {vdd*(1 - ramp*0.30)} 750u {vdd*(1 - ramp*0.25)} 800u {vdd*(1 - ramp*0.20)} 850u {vdd*(1 - ramp*0.15)} 900u {vdd*(1 - ramp*0.10)} 950u {vdd*(1 - ramp*0.05)} 1m {vdd})
 
-
-
 * OPERATING-POINT CHECK
 * Runs before the deck's own control block. A deck prints its row figure only when op_good is
 * set. The OTA may be an extracted netlist with renumbered devices, so the check reads nodes and

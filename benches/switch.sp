@@ -30,14 +30,11 @@ vddr vddr vss {vdd}
 xshut vddr vss vbn vcopy shutout shutgp shutgn fast_restore
 
 .control
-op
-let supply = v(vdd) - v(vss)
-set supply_v = $&supply
-reset
 save v(xshut.switch_gate) v(vss) v(vdd) i(vgp) i(vddr)
 tran 0.1m 1 0 10u
+let supply_v = v(vdd)[0] - v(vss)[0]
 let gate = v(xshut.switch_gate) - v(vss)
-let half = $supply_v / 2
+let half = supply_v / 2
 meas tran t_close when gate=half fall=last
 meas tran t_open when gate=half rise=last
 meas tran gate_end find gate at=1
@@ -50,7 +47,7 @@ let ron = 1e-6 * 1m / i_closed
 let ron_cin_ms = 1e3 * ron * 1e6 * 30p
 let settle_pct = 100 * ron_cin_ms / pulse_ms
 echo "pulse_ms = $&pulse_ms"
-if (t_close gt 0.4) and (t_open gt t_close) and (gate_end gt 0.9 * $supply_v)
+if (t_close gt 0.4) and (t_open gt t_close) and (gate_end gt 0.9 * supply_v)
   echo "ron_mohm = $&ron"
   echo "ron_cin_ms = $&ron_cin_ms"
   echo "settle_pct = $&settle_pct"
