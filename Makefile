@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TONE_RUN := build/signoff/ascivo.sim.tone/spec/tone/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists layout extracted layout-png record crossings rules test unit signoff pending clean
+.PHONY: all netlists layout extracted layout-png record ecg crossings rules test unit signoff pending clean
 
 all: netlists
 
@@ -29,6 +29,15 @@ layout-png: layout
 record: netlists
 	signoff sim signoff/ascivo.toml tone --corner tt
 	$(PYTHON) scripts/plot_tone.py $(TONE_RUN)/tone_out.txt build/tone_tt.png
+
+# 60 s synthetic ECG through the channel model at three corners, with the worst CMRR sample of
+# each; model estimate, recorded in doc/records.md
+ECG_RUN := build/ecg
+ECG_CORNERS := tt,slow_cold,fast_hot
+
+ecg: netlists extracted
+	signoff sim signoff/ascivo.toml model cmrr --corner $(ECG_CORNERS) -j 2 --out $(ECG_RUN)
+	$(PYTHON) model/ecg.py $(ECG_RUN)/spec --corner $(ECG_CORNERS) --png doc/ecg_model.png
 
 # each block's shortest benches at the crossings of the specification's ranges; recorded in
 # doc/records.md, gates nothing
