@@ -114,6 +114,48 @@ def find_roles(devices):
     return {role: [name for name, _net in found] for role, found in roles.items()}
 
 
+def _split(found, net, role):
+    """Devices of found whose other end is on net, and the rest; each group must be there."""
+    on_net = [(name, other) for name, other in found if other == net]
+    rest = [(name, other) for name, other in found if other != net]
+    if not on_net or not rest:
+        raise NetlistError(f"{role}: expected devices both to {net} and elsewhere, found {found}")
+    return on_net, rest
+
+
+def schematic_devices(devices):
+    """Segments of every schematic device that carries differential signal, keyed by its schematic name (M1a ... M12)."""
+    tail = _one_net(_with(devices, "sg13_lv_pmos", "vbp", "vdd"), "tail M0")
+    fg = _one_net(_diodes(devices, "sg13_lv_pmos", tail), "FVS diode MBR")
+    s = _one_net([(name, net) for name, net in _with(devices, "sg13_lv_pmos", fg, tail) if net != fg], "FVS MB")
+    found = {
+        "M1a": _with(devices, "sg13_hv_pmos", "inp", tail),
+        "M2a": _with(devices, "sg13_hv_pmos", "inn", tail),
+        "M1b": _with(devices, "sg13_hv_pmos", "inp", s),
+        "M2b": _with(devices, "sg13_hv_pmos", "inn", s),
+    }
+    x1, x2 = _one_net(found["M1a"], "inner input M1a"), _one_net(found["M2a"], "inner input M2a")
+    d4, d3 = _one_net(found["M1b"], "outer input M1b"), _one_net(found["M2b"], "outer input M2b")
+    found["M3a"], found["M3b"] = _split(_with(devices, "sg13_hv_nmos", d3, "vss"), x1, "recycling mirror M3")
+    found["M4a"], found["M4b"] = _split(_with(devices, "sg13_hv_nmos", d4, "vss"), x2, "recycling mirror M4")
+    found["M11"] = _with(devices, "sg13_lv_nmos", "vcn", d3)
+    found["M12"] = _with(devices, "sg13_lv_nmos", "vcn", d4)
+    found["M5"] = _with(devices, "sg13_lv_nmos", "vcn", x1)
+    found["M6"] = _with(devices, "sg13_lv_nmos", "vcn", "out")
+    y1 = _one_net(found["M5"], "cascode M5")
+    found["M7"] = _with(devices, "sg13_lv_pmos", "vcp", y1)
+    found["M8"] = _with(devices, "sg13_lv_pmos", "vcp", "out")
+    p1, p2 = _one_net(found["M7"], "cascode M7"), _one_net(found["M8"], "cascode M8")
+    found["M9"], found["M10"] = _split(_with(devices, "sg13_lv_pmos", y1, "vdd"), p1, "output mirror M9, M10")
+    if _one_net(found["M10"], "output mirror M10") != p2:
+        raise NetlistError(f"output mirror M10 does not feed M8's source {p2}")
+    if _one_net(found["M6"], "cascode M6") != x2:
+        raise NetlistError(f"cascode M6 does not sit on the folding node {x2}")
+    for role in ("M11", "M12"):
+        _one_net(found[role], f"diode cascode {role}")
+    return {role: [name for name, _net in pairs] for role, pairs in found.items()}
+
+
 def control_block(roles, devices, instance):
     """ngspice .control block: ROLE_saves lists the drain-current vectors, ROLE_ids sums their magnitudes, ROLE_cgg the gate capacitances."""
     models = {device[0]: device[5] for device in devices}
@@ -128,8 +170,8 @@ def control_block(roles, devices, instance):
 
 
 # DECK
-def compose(deck, header, netlist, devices_file):
-    """The deck with signoff's header and cells after its title, its own includes made absolute."""
+def compose(deck, *includes):
+    """The deck with signoff's header, cells and further files after its title, its own includes made absolute."""
     lines = Path(deck).read_text().splitlines()
     if not lines or lines[0].startswith("."):
         raise NetlistError(f"{deck}: a deck begins with its title line")
@@ -139,7 +181,7 @@ def compose(deck, header, netlist, devices_file):
         if match:
             line = f".include {(Path(deck).parent / match.group(1)).resolve()}"
         body.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {devices_file}", *body]) + "\n"
+    return "\n".join([lines[0], *(f".include {path}" for path in includes), *body]) + "\n"
 
 
 def main(argv=None):

@@ -34,6 +34,22 @@ def test_extracted_roles_follow_connectivity():
     assert roles["output_branch"] == ["x18"]
 
 
+def test_schematic_names_of_the_drawn_devices():
+    schematic = ota_devices.schematic_devices(ota_devices.ota_devices((ROOT / "ip" / "trfc_ota.spice").read_text()))
+    assert schematic["M3a"] == ["xm3a1", "xm3a2", "xm3a3"] and schematic["M3b"] == ["xm3b"]
+    assert schematic["M9"] == ["xm9"] and schematic["M10"] == ["xm10"]
+    extracted = ota_devices.schematic_devices(ota_devices.ota_devices((CASES / "ota_extracted_style.spice").read_text()))
+    assert extracted == {"M1a": ["x5", "x6"], "M2a": ["x7"], "M1b": ["x8"], "M2b": ["x9"], "M3a": ["x13"], "M3b": ["x12"],
+                         "M4a": ["x16"], "M4b": ["x15"], "M11": ["x11"], "M12": ["x14"], "M5": ["x17"], "M6": ["x18"],
+                         "M7": ["x19"], "M8": ["x20"], "M9": ["x21"], "M10": ["x22"]}
+
+
+def test_mirror_without_its_output_device_fails():
+    text = (CASES / "ota_extracted_style.spice").read_text().replace("X13 a_70_80# a_13_14#", "X13 a_15_16# a_13_14#")
+    with pytest.raises(ota_devices.NetlistError, match="M3"):
+        ota_devices.schematic_devices(ota_devices.ota_devices(text))
+
+
 def test_control_block_sums_segments_by_magnitude():
     devices = ota_devices.ota_devices((CASES / "ota_extracted_style.spice").read_text())
     block = ota_devices.control_block(ota_devices.find_roles(devices), devices, "xdut.xota")
