@@ -25,6 +25,7 @@ let f_lp = 0
 meas ac f_hp when gain=$&g3 rise=1
 meas ac f_lp when gain=$&g3 fall=last
 if $?op_good
+  wrdata gain_curve.txt gain
   echo "gain_db = $&g10"
   if f_hp gt 0
     echo "f_hp_hz = $&f_hp"
