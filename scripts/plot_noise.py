@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Plot the channel's input-referred noise density, one curve a corner, from the noise bench."""
+import argparse
+import sys
+import textwrap
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+from noise_integral import BAND_HZ, SpectrumError, integrate, read_spectrum  # noqa: E402
+
+
+def parse_spectra(pairs):
+    """CORNER=FILE arguments as (corner, file) pairs, in the order given."""
+    spectra = []
+    for pair in pairs:
+        corner, separator, path = pair.partition("=")
+        if not separator or not corner or not path:
+            raise SpectrumError(f"{pair!r}: give each spectrum as CORNER=FILE")
+        spectra.append((corner, path))
+    return spectra
+
+
+def plot(spectra, caption):
+    """Figure of (corner, frequency, density in V/rtHz) spectra with the band shaded and the caption under the axes."""
+    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    low, high = BAND_HZ
+    axis.axvspan(low, high, color="tab:gray", alpha=0.15, lw=0, label=f"{low:g} to {high:g} Hz")
+    for corner, frequency, density in spectra:
+        rms = integrate(frequency, density)
+        axis.loglog(frequency, density * 1e9, label=f"{corner}, {rms * 1e6:.2f} uVrms in band")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    axis.set_title("Ascivo channel, input-referred noise density", fontsize=10)
+    axis.grid(which="both", alpha=0.3)
+    axis.legend(fontsize=8, loc="lower left")
+    lines = textwrap.wrap(caption, 100)
+    figure.tight_layout(rect=(0, 0.03 * (len(lines) + 1), 1, 1))
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, va="bottom")
+    return figure
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("png", help="plot to write")
+    parser.add_argument("spectra", nargs="+", metavar="CORNER=FILE", help="noise spectrum of one corner")
+    parser.add_argument("--caption", required=True, help="line under the plot: netlist and the command that ran the bench")
+    args = parser.parse_args(argv)
+    try:
+        spectra = [(corner, *read_spectrum(path)) for corner, path in parse_spectra(args.spectra)]
+        figure = plot(spectra, args.caption)
+        figure.savefig(args.png, metadata={"Description": args.caption, "Source": "scripts/plot_noise.py"})
+    except (OSError, SpectrumError) as error:
+        print(f"plot_noise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
