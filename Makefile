@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TONE_RUN := build/signoff/ascivo.sim.tone/spec/tone/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists layout extracted layout-png record crossings rules test unit signoff pending clean
+.PHONY: all netlists layout extracted layout-png record plots gain-plot noise-plot crossings rules test unit signoff pending clean
 
 all: netlists
 
@@ -29,6 +29,28 @@ layout-png: layout
 record: netlists
 	signoff sim signoff/ascivo.toml tone --corner tt
 	$(PYTHON) scripts/plot_tone.py $(TONE_RUN)/tone_out.txt build/tone_tt.png
+
+# datasheet curves at the three corners, OTA on its extracted netlist
+PLOT_CORNERS := tt slow_cold fast_hot
+GAIN_SIM := signoff sim signoff/ascivo.toml ac --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/plots/ac
+NOISE_SIM := signoff sim signoff/ascivo.toml noise --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/plots/noise
+
+plots: gain-plot noise-plot
+
+# one signoff sim at a time, each takes two cores
+.NOTPARALLEL: plots
+
+gain-plot: netlists extracted
+	$(GAIN_SIM)
+	$(PYTHON) scripts/plot_gain.py doc/gain_corners.png \
+		$(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/ac/spec/ac/$(corner)/gain_curve.txt) \
+		--caption "Transistors, extracted OTA. Made by make gain-plot ($(GAIN_SIM))."
+
+noise-plot: netlists extracted
+	$(NOISE_SIM)
+	$(PYTHON) scripts/plot_noise.py doc/noise_corners.png \
+		$(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/noise/spec/noise/$(corner)/noise_spectrum.txt) \
+		--caption "Transistors, extracted OTA. Made by make noise-plot ($(NOISE_SIM))."
 
 # each block's shortest benches at the crossings of the specification's ranges; recorded in
 # doc/records.md, gates nothing
