@@ -37,7 +37,7 @@ def plot(spectra, caption):
     axis.set_ylabel("input-referred noise (nV/rtHz)")
     axis.set_title("Ascivo channel, input-referred noise density", fontsize=10)
     axis.grid(which="both", alpha=0.3)
-    axis.legend(fontsize=8, loc="lower left")
+    axis.legend(fontsize=8, loc="upper right")
     lines = textwrap.wrap(caption, 100)
     figure.tight_layout(rect=(0, 0.03 * (len(lines) + 1), 1, 1))
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, va="bottom")
