@@ -23,6 +23,11 @@ DEVICE_QUANTITIES = ("ids", "gm", "gmb", "gds", "cgg", "cgd", "cdd", "css", "nf"
 FIGURE = re.compile(r"^\s*(@?[\w.\[\]@]+)\s*=\s*(\S+)\s*$")
 
 
+NOISE_GROUPS = {"input_pairs": ("M1a", "M2a", "M1b", "M2b"), "recycling_mirrors": ("M3a", "M3b", "M4a", "M4b"),
+                "output_mirror": ("M9", "M10"), "cascodes": ("M5", "M6", "M7", "M8", "M11", "M12"),
+                "pseudo_res": ("pseudo_res_gn", "pseudo_res_gp")}
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -297,6 +302,10 @@ def main(argv=None):
     print(f"f_lp_hz = {measured['f_lp_hz']:.6g}")
     print(f"model_f_lp_hz = {f_lp:.6g}")
     print(f"model_dc_gain_db = {20 * math.log10(model.ota.dc_gain):.2f}")
+    shares = model.output_noise_shares(band)
+    for group, roles in NOISE_GROUPS.items():
+        power = integrate(band, np.sqrt(sum(shares[role] for role in roles))) ** 2
+        print(f"model_share_{group}_pct = {100 * power / integrate(band, np.sqrt(model.output_noise_psd(band))) ** 2:.1f}")
     print(f"model_gm_us = {model.ota.transconductance * 1e6:.4f}")
     return 0
 

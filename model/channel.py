@@ -166,14 +166,17 @@ class Ota:
             gains[cascode] = gain * self.total(diode, "gds") / (self.total(cascode, "gm") + self.total(cascode, "gmb"))
         return gains
 
-    def input_noise_psd(self, frequency, temp_c):
-        """Differential input-referred voltage noise, V^2/Hz: the sum of gain^2 S_id over Gm^2."""
+    def role_noise_psd(self, frequency, temp_c):
+        """Each role's share of the differential input-referred voltage noise, V^2/Hz: gain^2 S_id over Gm^2."""
         frequency = np.asarray(frequency, dtype=float)
-        total = np.zeros_like(frequency)
+        shares = {}
         for role, gain in self.noise_gains().items():
-            for device in self.devices[role]:
-                total = total + gain ** 2 * device_current_psd(device, frequency, temp_c)
-        return total / self.transconductance ** 2
+            total = sum(device_current_psd(device, frequency, temp_c) for device in self.devices[role])
+            shares[role] = gain ** 2 * total / self.transconductance ** 2
+        return shares
+
+    def input_noise_psd(self, frequency, temp_c):
+        return sum(self.role_noise_psd(frequency, temp_c).values())
 
 
 # BAND
@@ -259,18 +262,22 @@ class Channel:
         feedback = 1 / (self.conductance + s * self.feedback_capacitance)
         return self.cin * s * feedback * self._low_pass(s)
 
-    def output_noise_psd(self, frequency):
-        """Output noise, V^2/Hz: OTA noise through the noise gain, each pseudo-resistor's 4kTG through its node."""
+    def output_noise_shares(self, frequency):
+        """Output noise by source, V^2/Hz: each OTA role through the noise gain, each pseudo-resistor's 4kTG through its node."""
         frequency = np.asarray(frequency, dtype=float)
         s = 2j * math.pi * frequency
         feedback = 1 / (self.conductance + s * self.feedback_capacitance)
         noise_gain = 1 + feedback * s * (self.cin + self.cp_gn)
         gp_node = self.conductance + s * self.c_gp
         current = resistor_current_psd(self.conductance, self.temp_c)
-        ota = self.ota.input_noise_psd(frequency, self.temp_c) * np.abs(noise_gain) ** 2
-        feedback_resistor = current * np.abs(feedback) ** 2
-        input_resistor = current * np.abs(noise_gain / gp_node) ** 2
-        return (ota + feedback_resistor + input_resistor) * np.abs(self._low_pass(s)) ** 2
+        closed_loop = np.abs(self._low_pass(s)) ** 2
+        shares = {role: psd * np.abs(noise_gain) ** 2 * closed_loop for role, psd in self.ota.role_noise_psd(frequency, self.temp_c).items()}
+        shares["pseudo_res_gn"] = current * np.abs(feedback) ** 2 * closed_loop
+        shares["pseudo_res_gp"] = current * np.abs(noise_gain / gp_node) ** 2 * closed_loop
+        return shares
+
+    def output_noise_psd(self, frequency):
+        return sum(self.output_noise_shares(frequency).values())
 
     def input_noise(self, frequency):
         """Input-referred density, V/rtHz."""

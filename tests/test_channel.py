@@ -225,3 +225,12 @@ def test_non_finite_and_negative_values_fail():
         weak("m", -1e-6)
     with pytest.raises(ModelError, match="cin"):
         channel_with(ota(), cin=0.0)
+
+
+def test_noise_shares_add_up_to_the_output_noise():
+    model = channel_with(ota(nfa=1e24))
+    frequency = np.geomspace(0.5, 250, 9)
+    shares = model.output_noise_shares(frequency)
+    assert set(shares) == set(channel.OTA_ROLES) | {"pseudo_res_gn", "pseudo_res_gp"}
+    assert np.allclose(sum(shares.values()), model.output_noise_psd(frequency), rtol=1e-12)
+    assert np.allclose(shares["pseudo_res_gn"], shares["pseudo_res_gp"], rtol=0.05)

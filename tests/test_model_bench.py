@@ -88,3 +88,8 @@ def test_deck_figures_and_errors(tmp_path):
         bench.run_deck(tmp_path, "missing", "no vector\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
     with pytest.raises(bench.BenchError, match="unknown"):
         bench.run_deck(tmp_path, "unknown", "no cell\nv1 a 0 1\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n")
+
+
+def test_noise_groups_cover_every_source_once():
+    roles = [role for group in bench.NOISE_GROUPS.values() for role in group]
+    assert sorted(roles) == sorted(list(bench.OTA_ROLES) + ["pseudo_res_gn", "pseudo_res_gp"])
