@@ -33,7 +33,7 @@ record: netlists
 # datasheet curves at the three corners, OTA on its extracted netlist
 PLOT_CORNERS := tt slow_cold fast_hot
 GAIN_SIM := signoff sim signoff/ascivo.toml ac --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/plots/ac
-NOISE_SIM := signoff sim signoff/ascivo.toml noise --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/plots/noise
+NOISE_SIM := signoff sim signoff/ascivo.toml noise model --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/plots/noise
 
 plots: gain-plot noise-plot
 
@@ -50,7 +50,8 @@ noise-plot: netlists extracted
 	$(NOISE_SIM)
 	$(PYTHON) scripts/plot_noise.py doc/noise_corners.png \
 		$(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/noise/spec/noise/$(corner)/noise_spectrum.txt) \
-		--caption "Transistors, extracted OTA. Made by make noise-plot ($(NOISE_SIM))."
+		$(foreach corner,$(PLOT_CORNERS),--model $(corner)=build/plots/noise/spec/model/$(corner)/model_noise_spectrum.txt) \
+		--caption "Solid: transistors, extracted OTA (noise bench). Dashed: the channel model (model bench). Made by make noise-plot ($(NOISE_SIM))."
 
 # each block's shortest benches at the crossings of the specification's ranges; recorded in
 # doc/records.md, gates nothing

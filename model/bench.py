@@ -285,9 +285,7 @@ def main(argv=None):
         model_noise = integrate(band, model.input_noise(band))
         f_hp, f_lp = model.corners()
         model.save(environment["work"] / "model.json")
-        grid = frequency[(frequency >= 0.1) & (frequency <= 10e3)]
-        np.savetxt(environment["work"] / "model_spectrum.txt", np.column_stack([grid, model.input_noise(grid), np.interp(grid, frequency, density)]),
-                   header="frequency_hz model_v_rthz transistors_v_rthz")
+        np.savetxt(environment["work"] / "model_noise_spectrum.txt", np.column_stack([frequency, model.input_noise(frequency)]))
     except (BenchError, ModelError, SpectrumError, ota_devices.NetlistError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

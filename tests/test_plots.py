@@ -138,3 +138,20 @@ def test_spectrum_short_of_the_band_fails(tmp_path):
     png = tmp_path / "noise.png"
     assert run("plot_noise.py", png, f"tt={spectrum}").returncode != 0
     assert not png.exists()
+
+
+def test_model_spectrum_is_dashed_in_its_corner_colour():
+    frequency, density = plot_noise.read_spectrum(NOISE)
+    figure = plot_noise.plot([("tt", frequency, density)], "caption line", [("tt", frequency, 2 * density)])
+    measured, model = figure.axes[0].get_lines()
+    assert model.get_linestyle() == "--" and model.get_color() == measured.get_color()
+    assert np.allclose(model.get_ydata(), 200)
+    assert model.get_label() == "tt model, 3.16 uVrms"
+
+
+def test_garbled_model_spectrum_fails(tmp_path):
+    png = tmp_path / "noise.png"
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_noise.py"), str(png), f"tt={NOISE}",
+                             "--model", f"tt={CASES / 'garbled_spectrum.txt'}", "--caption", "c"], capture_output=True, text=True)
+    assert result.returncode != 0 and result.stderr.startswith("plot_noise:")
+    assert not png.exists()
