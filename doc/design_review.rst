@@ -73,8 +73,9 @@ schematics, unless the row says otherwise.
      - Recycling-mirror flicker had no budget
      - medium
      - weak-inversion thick-oxide NMOS mirrors of 1600 um2 (M3b) and 4800 um2 (M3a) a side
-     - noise row at every corner
-     - 2.17 / 2.06 / 2.73 uVrms (tt / slow_cold / fast_hot)
+     - noise row at every corner; the model bench's share of the in-band noise power by block
+     - 2.17 / 2.06 / 2.73 uVrms (tt / slow_cold / fast_hot); recycling mirrors 44.8 / 44.2 / 35.0 %
+       of the power (model)
    * - D1
      - Thin-oxide NMOS recycling mirrors: Vgs 0.06 V at fast_hot lies below the folding node, and in
        moderate inversion the mirrors sit in triode; open-loop gain 56 to 59 dB

@@ -33,6 +33,7 @@ fast_hot (ff, 1.32 V, 70 C).
 | recorded gain, 1 mV at 10 Hz (tone) | 39 to 41 dB | 39.87 | 39.89 | 39.70 | extracted |
 | midband gain at 10 Hz (ac) | 39 to 41 dB | 39.89 | 39.89 | 39.81 | extracted |
 | input noise, 0.5 to 250 Hz | at most 6 uVrms (3 at tt, stretch) | 2.17 | 2.06 | 2.73 | extracted |
+| model's input noise against the transistors' | at most 15 % | 4.05 | 3.64 | 3.11 | model, extracted |
 | high-pass corner | at most 0.7 Hz | 0.011 | 0.00066 | 0.43 | extracted |
 | low-pass corner | at least 300 Hz | 26.4 k | 26.4 k | 25.5 k | extracted |
 | loop-gain phase margin | at least 60 deg | 84.92 | 85.14 | 84.92 | extracted |
@@ -48,8 +49,9 @@ fast_hot (ff, 1.32 V, 70 C).
 The OTA core alone is signed off in signoff/trfc_ota.toml (SIGNOFF PASS): DRC and LVS clean,
 phase margin 84.92 / 85.13 / 84.92 deg on Magic's own netlist. doc/datasheet.md has every row,
 doc/records.md the corner crossings (every row met at all six), doc/design_review.rst the
-review table and doc/failures.md the design failures. The Python model (use case 3) is not built
-yet: signoff/pending lists it with its reason, and CI prints that list.
+review table and doc/failures.md the design failures. The Python model of use case 3
+(model/channel.py) is built at each corner from block simulations by the model bench, which holds
+its integrated noise to the transistors' within 15 %.
 
 ## Layout of the OTA core
 
@@ -97,6 +99,6 @@ shortest benches at the six crossings of the specification's ranges (outside CI,
 | benches/ | plain ngspice decks, one a bench, and the shared fixture (electrodes, bias source, load) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | layout/ | the KLayout script that draws the OTA core, the one that renders its picture, the own count of two kit rules (check_rules.py) and the merge of the extracted fingers (merge_parallel.py) |
-| model/ | the noise integrator used by the noise bench |
+| model/ | the channel model (channel.py), its bench (bench.py) and the noise integrator used by the noise bench |
 | tests/ | unit tests of the project's own measurements; test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design failures, recorded runs, plots |

@@ -62,6 +62,7 @@ schematic).
 | output range during the tone (V) | | 0.352 to 0.550 | 0.264 to 0.462 | 0.457 to 0.655 | extracted |
 | midband gain at 10 Hz (dB) | 39 to 41 | 39.89 | 39.89 | 39.81 | extracted |
 | input noise, 0.5 to 250 Hz (uVrms) | at most 6 | 2.17 | 2.06 | 2.73 | extracted |
+| model's input noise against the transistors' (%) | at most 15 | 4.05 | 3.64 | 3.11 | model, extracted |
 | high-pass corner (Hz) | at most 0.7 | 0.011 | 0.00066 | 0.43 | extracted |
 | low-pass corner (kHz) | at least 0.3 | 26.4 | 26.4 | 25.5 | extracted |
 | loop crossover (kHz) | | 23.4 | 23.6 | 22.2 | extracted |
@@ -131,6 +132,82 @@ recomputed from SG13G2 simulation. The changes and their reasons:
   across it; with the block the output is back within 20 mV of vref after 0.13 s at worst
   (slow_cold).
 
+## Model
+
+model/channel.py is a small-signal and noise model of the channel that reads like its equations.
+The model bench (`model` in signoff/ascivo.toml, model/bench.py) builds it at each corner from
+block simulations at that corner and compares it with a fresh .noise of the whole channel on
+transistors. Nothing in the model is typed in. Its parameters come from these runs:
+
+| block run | what the model takes from it |
+|---|---|
+| OTA in the channel's bias (bias network, reference, unity gain at vref, 5 pF load), .op | ID, gm, gmb, gds, cgg, cgd of M1a to M12 by schematic name, and the PSP local flicker parameters NFA, NFB, NFC, EF with TOX, EPSROX and FNT of each device |
+| coupling capacitors, wire loads, sampling load, .ac at 10 Hz | Cin and Cf of each side, the 200 fF routes, the 5 pF load |
+| pseudo-resistor at vref, .ac at 1 mHz and 10 Hz | its conductance G and the capacitance of each end |
+| fast-restore block released at vref, .ac at 10 Hz | the open switches' capacitance on gp and gn |
+| extracted OTA netlist | wire capacitance of inp, inn and out, from inn to out and from inn to the folding node x2 |
+
+The equations are the usual ones for a capacitive-feedback amplifier:
+
+- Gm = gm1a + K gm1b, with K = gm3a / gm3b the recycling mirror's gain from the simulated gm.
+- A0 = Gm Rout, with Rout the two cascodes (M6 over M2a and M4a, M8 over M10) in parallel.
+- Midband gain Cin / Cf,eff / (1 + 1 / (beta A0)) with beta = Cf,eff / (Cin + Cf,eff + Cp). Cf,eff
+  adds to Cf the pseudo-resistor's own capacitance, the OTA's wire from inn to out, and the
+  gate-drain and wire capacitance from inn to x2 times the swing of x2 against the output.
+- High-pass corner G / (2 pi Cf,eff). Low-pass corner beta Gm / (2 pi (CL + Cf,eff (1 - beta))).
+  Both corners are read off the model's transfer the way the ac bench reads them, 3 dB under the
+  gain at 10 Hz.
+- Thermal noise FNT 4kT n gm (4q + 3) / (6 (q + 1)) for each device, n = 1 + gmb / gm and q the
+  normalised charge from gm n UT / ID = 1 / (1 + q).
+- Flicker noise from PSP 103's expression with the drain end pinched off: a finger's current
+  density at 1 Hz is q^2 ID^2 B / (2 Cox^2 n^2 UT q (1 + q)), B = NFA ln(1 + x) + NFB N1 (x -
+  ln(1 + x)) + NFC N1^2 (ln(1 + x) - x + x^2 / 2), x = 2q, N1 = Cox n UT / q, falling as 1/f^EF.
+- Each device's drain noise reaches the output through its current gain (1 for M1a, M2a, M3a,
+  M4a and M10, K for M1b, M2b, M3b and M4b, a cascode's 1 / (1 + gm Rsource)), and is referred to
+  the OTA input through Gm. The tail, MB and the bias and reference blocks enter in common mode
+  or at unity gain to the output, and are left out.
+- Each pseudo-resistor adds 4kT G through its node, and the OTA noise goes through the noise gain
+  1 + Zf s (Cin + Cp). The input-referred density is the output density over the transfer.
+
+Results at the three corners (2026-12-25, doc/records.md). The transistor figures come from the
+channel with the OTA extracted; the model figures from the model.
+
+| figure | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|
+| input noise, 0.5 to 250 Hz (uVrms) | 2.081 | 1.989 | 2.650 | model |
+| input noise, 0.5 to 250 Hz (uVrms) | 2.169 | 2.064 | 2.735 | extracted |
+| model against transistors (%), row model_noise at most 15 | 4.05 | 3.64 | 3.11 | model, extracted |
+| gain at 10 Hz (dB) | 39.893 | 39.900 | 39.820 | model |
+| high-pass corner (Hz) | 0.0114 | 0.00066 | 0.434 | model |
+| low-pass corner (kHz) | 24.9 | 24.9 | 23.9 | model |
+| input pairs' share of the noise power (%) | 47.3 | 48.8 | 33.7 | model |
+| recycling mirrors' share (%) | 44.8 | 44.2 | 35.0 | model |
+| output mirror's share (%) | 6.9 | 6.9 | 6.1 | model |
+| pseudo-resistors' share (%) | 0.9 | 0.0 | 25.0 | model |
+
+The model runs 3 to 4 % under the transistors. A one-off .noise at tt with ngspice's per-device
+summary over the band (run outside the benches, not recorded as a row) shows where: in power, the
+input pairs come out 6 to 8 % low, the recycling mirrors within 2 %, the output mirror (thin-oxide
+PMOS in moderate inversion) 14 % low and the pseudo-resistors 21 % low, because ngspice gives
+their devices more than 4kT G at zero bias. The gate current noise of the thick-oxide devices,
+about 1 % of the power there, is not modelled. The
+single-pole low-pass corner lies 6 % under the transistors' because the OTA's second pole, near
+150 kHz, lifts the closed-loop corner above the loop's crossover.
+
+## Curves
+
+![gain at the three corners](gain_corners.png)
+
+Differential gain from 10 uHz to 1 MHz at tt, slow_cold and fast_hot: 39.89, 39.89 and 39.81 dB at
+10 Hz, high-pass corners of 0.011, 0.00066 and 0.43 Hz, low-pass corners of 26.4, 26.4 and 25.5
+kHz. Transistors with the OTA extracted, from the ac bench, `make gain-plot`.
+
+![input-referred noise at the three corners](noise_corners.png)
+
+Input-referred noise density from 10 mHz to 100 kHz at the three corners with the band shaded,
+solid from the transistors with the OTA extracted (noise bench), dashed from the model (model
+bench), both from `make noise-plot`. The electrode resistors are noiseless here.
+
 ## Layout of the OTA core
 
 ![OTA core](trfc_ota_layout.png)
@@ -151,4 +228,4 @@ the LU.b and wide-line space rules (layout/check_rules.py) at zero. The picture 
 - The bias network, the reference, the coupling capacitors, the pseudo-resistors and the
   fast-restore block are not drawn; their figures are from the schematic with estimated wire
   loads (200 fF on each input route).
-- The Python model of use case 3 is not built yet (signoff/pending).
+- The model's low-pass corner is single-pole and reads 6 % low; its noise reads 3 to 4 % low.

@@ -225,3 +225,21 @@ capacitors, the DC point is always the released one, and the bench printed no fi
 - Fix: the bench runs a transient: out falls to 20 mV for 10 ms at 0.4 s, the block starts one
   restore, and S1's current with 1 mV across it during that pulse gives R_on. It prints the
   pulse length and R_on x Cin in percent of it (row switch_settle).
+
+## Model: the gain came out 0.06 dB high
+The first model put the midband gain at 39.945 dB against the transistors' 39.885 dB at tt, with
+the open-loop gain right (86.05 dB in the model, 85.9 dB in an open-loop run of the OTA block).
+- Cause: the folding node x2 moves with the output by gds6 / (gm6 + gmb6), 1.7 % of it, so
+  the capacitance from inn to x2 (1.1 fF of M2a's gate-drain and 58.8 fF of extracted wire)
+  feeds back like a part of Cf, as does the extracted wire from inn to out (0.75 fF). Together
+  they add 0.7 % to Cf.
+- Fix: the model's Cf,eff adds those terms, taken from the OTA's operating point and its
+  extracted netlist. The gain now agrees within 0.01 dB at every corner.
+
+## Model fault: a thin-oxide pseudo-resistor voided every deck
+Planted as a patch, a pseudo-resistor in sg13_lv_pmos stopped every channel deck with "no such
+device", because the operating-point check reads the voltage across each pseudo-resistor from
+its devices by their model name (PSP reports no node voltages after an .ac or .noise).
+- Fix: none in the benches, because a check that cannot read its devices fails, as it should.
+  The planted model fault is a slip that keeps the device, both pseudo-resistor devices drawn 1 um
+  long instead of 10 um, which the ac bench catches as a high-pass corner of 6.04 Hz at fast_hot.

@@ -29,3 +29,41 @@ most 0.019 fA (ss_cold_high, the only crossing with gate current, 0.0069 fA), DC
 noise stretch row (3 uVrms, typical only) is not judged at the crossings. The shortest restore
 pulse, 20 ms at ff_cold_high, is 23 times the closed switch's R_on x Cin there. No block stopped
 working and no row was missed, so no crossing is kept as a row.
+
+## Channel model against the transistors
+
+`signoff sim signoff/ascivo.toml model ac --corner tt,slow_cold,fast_hot -j 4` on 2026-12-25.
+The model bench (model/bench.py) simulates the blocks at the corner, builds model/channel.py
+from them and runs a fresh .noise and .ac of the whole channel on transistors (OTA extracted,
+every other block on its schematic). Model figures come from the model; the other column comes
+from the transistors.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| input noise, transistors (uVrms) | 2.1687 | 2.0639 | 2.7347 |
+| input noise, model (uVrms) | 2.0808 | 1.9887 | 2.6495 |
+| noise_error_pct (row model_noise, at most 15) | 4.05 | 3.64 | 3.11 |
+| gain at 10 Hz, transistors / model (dB) | 39.885 / 39.893 | 39.892 / 39.900 | 39.810 / 39.820 |
+| high-pass corner, transistors / model (Hz) | 0.011396 / 0.011369 | 0.00066275 / 0.0006555 | 0.43141 / 0.43368 |
+| low-pass corner, transistors / model (kHz) | 26.40 / 24.88 | 26.42 / 24.94 | 25.48 / 23.85 |
+| share of the in-band noise power, model: input pairs / recycling mirrors / output mirror / pseudo-resistors (%) | 47.3 / 44.8 / 6.9 / 0.9 | 48.8 / 44.2 / 6.9 / 0.0 | 33.7 / 35.0 / 6.1 / 25.0 |
+
+## Model fault
+
+tests/faults/pseudo_res_short.patch draws both devices of the pseudo-resistor 1 um long instead
+of 10 um. The same command as above ran on a copy of the project with the patch applied, on
+2026-12-25, beside the clean run. Transistor figures come from the transistors (OTA extracted),
+model figures from the model built by the model bench at the same corner.
+
+| figure | clean tt | clean fast_hot | patched tt | patched fast_hot |
+|---|---|---|---|---|
+| high-pass corner, transistors (Hz) | 0.011396 | 0.43141 | 0.17944 | 6.0433 (row hp_corner, at most 0.7, missed) |
+| high-pass corner, model (Hz) | 0.011369 | 0.43368 | 0.18048 | 6.0424 |
+| gain at 10 Hz, transistors / model (dB) | 39.885 / 39.893 | 39.810 / 39.820 | 39.881 / 39.889 | 36.217 / 36.185 (row gain missed) |
+| input noise, transistors / model (uVrms) | 2.1687 / 2.0808 | 2.7347 / 2.6495 | 2.2995 / 2.2193 | 7.691 / 7.545 |
+| pseudo-resistors' share of the noise, model (%) | 0.9 | 25.0 | 12.6 | 56.9 |
+
+At slow_cold the patched corner moves from 0.00066 to 0.0041 Hz and stays within the row. The
+model follows the slip because it takes the pseudo-resistor's conductance from the block's own
+simulation, so noise_error_pct stays within 1.9 to 3.6 % under the patch. signoff runs the
+patch as the [[fault]] that must fail spec:hp_corner.
