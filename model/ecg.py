@@ -196,8 +196,8 @@ def worst_cmrr(values_csv, corner, samples=CMRR_SAMPLES):
             value = float(line["value"])
         except (TypeError, ValueError):
             raise EcgError(f"{path}: cmrr at {line['where']}: not a number: {line['value']!r}")
-        if not math.isfinite(value):
-            raise EcgError(f"{path}: cmrr at {line['where']}: {value}")
+        if not math.isfinite(value) or line.get("unit", "dB") != "dB":
+            raise EcgError(f"{path}: cmrr at {line['where']}: {value} {line.get('unit')}, not a number of dB")
         found[int(place[2])] = (value, line["where"], line.get("netlist") or "")
 
     # a sample that did not finish leaves no line, so count them
@@ -263,7 +263,7 @@ def plot(path, time_s, reference, outputs, title, start=10.0, beats=3):
     for axis, (corner, output) in zip(np.atleast_1d(axes), outputs.items()):
         axis.plot(time_s[shown], NOMINAL_GAIN * reference[shown] * 1e3, color="0.7", lw=1.5,
                   label=f"{NOMINAL_GAIN:g} x electrodes")
-        axis.plot(time_s[shown], output[shown] * 1e3, color="C0", lw=0.7, label="output")
+        axis.plot(time_s[shown], output[shown] * 1e3, color="C0", lw=0.7, label="output, noise and 50 Hz included")
         axis.set_ylabel(f"{corner}\nout - vref (mV)")
         axis.grid(alpha=0.3)
     axes[0].legend(loc="upper right", fontsize=8)

@@ -207,6 +207,10 @@ def test_garbled_values_fail(tmp_path):
     headless.write_text("cmrr,tt sample 1,82.5\n")
     with pytest.raises(ecg.EcgError):
         ecg.worst_cmrr(headless, "tt", samples=1)
+    percent = tmp_path / "percent.csv"
+    percent.write_text("row,where,value,unit,netlist\ncmrr,tt sample 1,82.5,%,schematic\n")
+    with pytest.raises(ecg.EcgError):
+        ecg.worst_cmrr(percent, "tt", samples=1)
 
 
 def test_missing_values_fail(tmp_path):
@@ -244,6 +248,23 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     assert names[:6] == ["tt.cmrr_db", "tt.noise_out_uvrms", "tt.noise_in_uvrms", "tt.noise_density_uvrms",
                          "tt.mains_out_uvrms", "tt.r_wave_error_pct"]
     assert 0 < png.stat().st_size < 100_000
+
+
+def test_command_on_a_real_model_file(tmp_path):
+    from test_channel import channel_with, ota
+
+    spec = spec_folder(tmp_path)
+    channel_with(ota(nfa=1e24)).save(spec / "model" / "tt" / "model.json")
+    result = run(spec)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["tt.cmrr_db"]) == 79.14
+    assert float(figures["tt.noise_in_uvrms"]) == pytest.approx(float(figures["tt.noise_density_uvrms"]), rel=0.05)
+
+    channel_with(ota(), corner="fast_hot").save(spec / "model" / "tt" / "model.json")
+    result = run(spec)
+    assert result.returncode != 0
+    assert "fast_hot" in result.stderr
 
 
 def test_missing_model_fails(tmp_path):
