@@ -175,7 +175,7 @@ def mains_residual(channel, cmrr_db, common_mode_rms=MAINS_CM_V / math.sqrt(2)):
 
 # SIGNOFF RESULTS
 def worst_cmrr(values_csv, corner, samples=CMRR_SAMPLES):
-    """Lowest CMRR (dB) of the cmrr row's mismatch samples at one corner, its place and netlist."""
+    """Lowest CMRR (dB) of the cmrr row's mismatch samples at one corner, and its place."""
     path = Path(values_csv)
     try:
         with open(path, newline="") as stream:
@@ -198,7 +198,7 @@ def worst_cmrr(values_csv, corner, samples=CMRR_SAMPLES):
             raise EcgError(f"{path}: cmrr at {line['where']}: not a number: {line['value']!r}")
         if not math.isfinite(value) or line.get("unit", "dB") != "dB":
             raise EcgError(f"{path}: cmrr at {line['where']}: {value} {line.get('unit')}, not a number of dB")
-        found[int(place[2])] = (value, line["where"], line.get("netlist") or "")
+        found[int(place[2])] = (value, line["where"])
 
     # a sample that did not finish leaves no line, so count them
     if sorted(found) != list(range(1, samples + 1)):
@@ -290,10 +290,10 @@ def main(argv=None):
         outputs = {}
         for corner in args.corner.split(","):
             channel = load_channel(spec, corner)
-            cmrr_db, where, netlist = worst_cmrr(spec / "values.csv", corner, args.samples)
+            cmrr_db, where = worst_cmrr(spec / "values.csv", corner, args.samples)
             figures, outputs[corner] = corner_figures(channel, cmrr_db, signals, seed=args.seed)
             print(f"{corner}: model estimate from {spec / 'model' / corner / 'model.json'}, transient noise seed "
-                  f"{args.seed}, CMRR {cmrr_db:.2f} dB at {where} ({netlist or 'netlist not given'}, {spec / 'values.csv'})")
+                  f"{args.seed}, CMRR {cmrr_db:.2f} dB at {where} of {spec / 'values.csv'}")
             print(f"{corner}.cmrr_db = {cmrr_db:.2f}")
             for name, value in figures.items():
                 print(f"{corner}.{name} = {value:.4g}")

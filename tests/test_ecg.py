@@ -189,8 +189,8 @@ def reversed_case(tmp_path):
 @pytest.mark.parametrize("order", ["as written", "reversed"])
 def test_worst_cmrr_is_the_lowest_sample_of_its_corner(tmp_path, order):
     path = CASES / "ecg_values.csv" if order == "as written" else reversed_case(tmp_path)
-    assert ecg.worst_cmrr(path, "tt", samples=3) == (79.1412, "tt sample 2", "schematic")
-    assert ecg.worst_cmrr(path, "fast_hot", samples=3)[:2] == (70.25, "fast_hot sample 3")
+    assert ecg.worst_cmrr(path, "tt", samples=3) == (79.1412, "tt sample 2")
+    assert ecg.worst_cmrr(path, "fast_hot", samples=3) == (70.25, "fast_hot sample 3")
 
 
 def test_missing_sample_fails():
