@@ -67,3 +67,52 @@ At slow_cold the patched corner moves from 0.00066 to 0.0041 Hz and stays within
 model follows the slip because it takes the pseudo-resistor's conductance from the block's own
 simulation, so noise_error_pct stays within 1.9 to 3.6 % under the patch. signoff runs the
 patch as the [[fault]] that must fail spec:hp_corner.
+
+## Synthetic ECG
+
+`make ecg` on 2026-12-25: `signoff sim signoff/ascivo.toml model cmrr --corner
+tt,slow_cold,fast_hot -j 2 --out build/ecg`, then `python3 model/ecg.py build/ecg/spec`. The
+channel at each corner is the model that the model bench of that run built from its block
+simulations (build/ecg/spec/model/CORNER/model.json). The CMRR is the worst of the cmrr row's 30
+mismatch samples at the same corner in that run (transistors, OTA extracted, every other block on
+its schematic). Every figure below is a model estimate from that run. 22 minutes on two cores.
+
+The input is 60 s of the dynamical ECG model of McSharry, Clifford, Tarassenko and Smith ("A
+dynamical model for generating synthetic electrocardiogram signals", section II) at a fixed
+60 beats a minute, with its P, Q, R, S and T events as published and respiratory baseline wander
+(z0 of 0.15 mV at 0.25 Hz). It is scaled to an R wave of 1 mV above the TP level, differential at
+the electrodes.
+
+- The 300 mV electrode offset is present from before the record starts, as in the benches, so it
+  is a DC term. The input capacitors block it, and the model clears the DC bin of the output.
+- 50 Hz of 10 mV amplitude stands on the body in common mode. It reaches the output as the common
+  mode times the differential gain at 50 Hz over the worst CMRR. The model treats that as a
+  linear conversion, so the common mode must stay within the OTA's input range (the fvs_branch row
+  holds over vref +- 50 mV).
+- Transient noise is Gaussian, drawn with numpy's default_rng at seed 1 and shaped in the
+  frequency domain to the model's input-referred density. The same draw serves every corner.
+- The record is sampled at 1 kHz and filtered through the model's transfer in the frequency
+  domain as one period of a periodic signal. It holds whole beats, breaths and mains cycles, so
+  the circular result is the settled response and no padding is needed.
+- The R-wave error compares the output's R waves with 100 times the input's, both measured from
+  the TP level, on the ECG alone (no noise, wander or 50 Hz), so it holds the gain and band
+  error only.
+
+| figure (model estimate) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| output noise, 0.5 to 250 Hz, transient (uVrms) | 201.6 | 192.8 | 244.4 |
+| the same referred to the input (uVrms) | 2.041 | 1.950 | 2.614 |
+| input noise, the model's density integrated (uVrms) | 2.081 | 1.989 | 2.650 |
+| residual 50 Hz at the output (uVrms) | 77.11 | 92.96 | 87.56 |
+| worst CMRR used, cmrr row (dB) | 79.14 (sample 22) | 77.52 (sample 17) | 77.97 (sample 22) |
+| R-wave amplitude error (%) | -1.13 | -1.14 | -1.81 |
+
+The transient noise of this draw lies 1.4 to 2.0 % under the integral of the density it was
+shaped to. The R-wave error follows the model's gain at 10 Hz, which is 1.22, 1.15 and 2.05 %
+under 100. Run once more with a flat gain of that size, the same record gives exactly those
+errors, so the band shape moves the R wave by only +0.09, +0.01 and +0.25 % (the most at
+fast_hot, with its 0.43 Hz high-pass corner). The residual 50 Hz is 0.78 to 0.94 uVrms referred
+to the input. doc/ecg_model.png shows three beats of the output at each corner, noise and 50 Hz
+included, beside 100 times the electrode signal.
+
+![synthetic ECG at the three corners](ecg_model.png)
