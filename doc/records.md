@@ -109,9 +109,9 @@ the electrodes.
 
 The transient noise of this draw lies 1.4 to 2.0 % under the integral of the density it was
 shaped to. The R-wave error follows the model's gain at 10 Hz, which is 1.22, 1.15 and 2.05 %
-under 100. Run once more with a flat gain of that size, the same record gives exactly those
-errors, so the band shape moves the R wave by only +0.09, +0.01 and +0.25 % (the most at
-fast_hot, with its 0.43 Hz high-pass corner). The residual 50 Hz is 0.78 to 0.94 uVrms referred
+under 100. A check outside the target, with a flat gain of that size in place of the transfer,
+gives those errors on the same record, so the band shape moves the R wave by only +0.09, +0.01
+and +0.25 % (the most at fast_hot, with its 0.43 Hz high-pass corner). The residual 50 Hz is 0.78 to 0.94 uVrms referred
 to the input. doc/ecg_model.png shows three beats of the output at each corner, noise and 50 Hz
 included, beside 100 times the electrode signal.
 
