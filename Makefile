@@ -83,7 +83,7 @@ signoff: netlists extracted pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@echo "signoff/pending:"; cat signoff/pending; [ -s signoff/pending ] || echo "(no open rows)"
 
 clean:
 	rm -rf build spec

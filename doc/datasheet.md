@@ -208,6 +208,24 @@ Input-referred noise density from 10 mHz to 100 kHz at the three corners with th
 solid from the transistors with the OTA extracted (noise bench), dashed from the model (model
 bench), both from `make noise-plot`. The electrode resistors are noiseless here.
 
+![synthetic ECG at the three corners](ecg_model.png)
+
+A 60 s synthetic ECG (the dynamical model of McSharry, Clifford, Tarassenko and Smith, "A
+dynamical model for generating synthetic electrocardiogram signals", section II, at 60 bpm with
+a 1 mV R wave and respiratory wander) through the channel model at each corner, with the 300 mV
+electrode offset and 10 mV of 50 Hz common mode on the body, from `make ecg` (model/ecg.py). Every
+figure of this run is a model estimate: the noise is drawn with a fixed seed from the model's
+spectrum, and the 50 Hz residual goes through the worst CMRR of the cmrr row's 30 mismatch samples.
+
+| figure (model estimate) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| output noise, 0.5 to 250 Hz (uVrms) | 201.6 | 192.8 | 244.4 |
+| residual 50 Hz at the output (uVrms) | 77.1 | 93.0 | 87.6 |
+| R-wave amplitude error against 100 times the input (%) | -1.13 | -1.14 | -1.81 |
+
+The R-wave error follows the midband gain. The 50 Hz residual is 0.78 to 0.94 uVrms referred to the
+input, under half of the channel's own noise.
+
 ## Layout of the OTA core
 
 ![OTA core](trfc_ota_layout.png)
