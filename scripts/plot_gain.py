@@ -59,10 +59,15 @@ def plot(curves, caption):
     axis.set_title("Ascivo channel, differential gain", fontsize=10)
     axis.grid(which="both", alpha=0.3)
     axis.legend(fontsize=8)
+    add_caption(figure, caption)
+    return figure
+
+
+def add_caption(figure, caption):
+    """The caption in small type under the axes, wrapped at 100 characters."""
     lines = textwrap.wrap(caption, 100)
     figure.tight_layout(rect=(0, 0.03 * (len(lines) + 1), 1, 1))
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, va="bottom")
-    return figure
 
 
 def main(argv=None):

@@ -2,7 +2,6 @@
 """Plot the channel's input-referred noise density, one curve a corner, from the noise bench."""
 import argparse
 import sys
-import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -12,17 +11,7 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 from noise_integral import BAND_HZ, SpectrumError, integrate, read_spectrum  # noqa: E402
-
-
-def parse_spectra(pairs):
-    """CORNER=FILE arguments as (corner, file) pairs, in the order given."""
-    spectra = []
-    for pair in pairs:
-        corner, separator, path = pair.partition("=")
-        if not separator or not corner or not path:
-            raise SpectrumError(f"{pair!r}: give each spectrum as CORNER=FILE")
-        spectra.append((corner, path))
-    return spectra
+from plot_gain import CurveError, add_caption, parse_curves  # noqa: E402
 
 
 def plot(spectra, caption, models=()):
@@ -43,9 +32,7 @@ def plot(spectra, caption, models=()):
     axis.set_title("Ascivo channel, input-referred noise density", fontsize=10)
     axis.grid(which="both", alpha=0.3)
     axis.legend(fontsize=8, loc="upper right")
-    lines = textwrap.wrap(caption, 100)
-    figure.tight_layout(rect=(0, 0.03 * (len(lines) + 1), 1, 1))
-    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, va="bottom")
+    add_caption(figure, caption)
     return figure
 
 
@@ -57,11 +44,11 @@ def main(argv=None):
     parser.add_argument("--caption", required=True, help="line under the plot: netlist and the command that ran the bench")
     args = parser.parse_args(argv)
     try:
-        spectra = [(corner, *read_spectrum(path)) for corner, path in parse_spectra(args.spectra)]
-        models = [(corner, *read_spectrum(path)) for corner, path in parse_spectra(args.model)]
+        spectra = [(corner, *read_spectrum(path)) for corner, path in parse_curves(args.spectra)]
+        models = [(corner, *read_spectrum(path)) for corner, path in parse_curves(args.model)]
         figure = plot(spectra, args.caption, models)
         figure.savefig(args.png, metadata={"Description": args.caption, "Source": "scripts/plot_noise.py"})
-    except (OSError, SpectrumError) as error:
+    except (OSError, SpectrumError, CurveError) as error:
         print(f"plot_noise: {error}", file=sys.stderr)
         return 1
     return 0

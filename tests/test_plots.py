@@ -155,3 +155,10 @@ def test_garbled_model_spectrum_fails(tmp_path):
                              "--model", f"tt={CASES / 'garbled_spectrum.txt'}", "--caption", "c"], capture_output=True, text=True)
     assert result.returncode != 0 and result.stderr.startswith("plot_noise:")
     assert not png.exists()
+
+
+def test_spectrum_without_corner_fails(tmp_path):
+    png = tmp_path / "noise.png"
+    result = run("plot_noise.py", png, NOISE)
+    assert result.returncode != 0 and result.stderr.startswith("plot_noise:")
+    assert not png.exists()
