@@ -116,3 +116,20 @@ to the input. doc/ecg_model.png shows three beats of the output at each corner, 
 included, beside 100 times the electrode signal.
 
 ![synthetic ECG at the three corners](ecg_model.png)
+
+## Release runs
+
+`signoff run signoff/trfc_ota.toml --release` and `signoff run signoff/ascivo.toml --release`
+ran on 2026-12-25 on commit 9249199, with signoff/pending empty. Both ended SIGNOFF PASS.
+
+- trfc_ota: lock, DRC, LVS, pex, spec (4 of 4 items) and the layout fault passed in 66 s on
+  three cores. Phase margin on Magic's extracted netlist 84.92 deg at worst.
+- ascivo: lock, spec (20 of 20 items) and both faults (Cf of two units fails spec:gain, the
+  short pseudo-resistor fails spec:hp_corner) passed; spec took 1664 s on five cores. Worst
+  figures, OTA extracted and every other block on its schematic: recorded gain 39.70 dB, gain
+  39.81 dB, noise 2.73 uVrms (2.17 at tt), high-pass corner 0.43 Hz, low-pass corner 25.5 kHz,
+  phase margin 84.92 deg, CMRR 77.5 dB over 30 samples, supply 8.27 uA, startup 14.7 ms, model
+  against transistors 4.05 %, output-branch current 347 nA, leakage 0.0084 fA, restore offset
+  0.74 mV, switch settling 3.2 %, restore supply 0.057 uA, recovery 0.127 s, release step
+  0.53 mV, no false restore. signoff notes that cmrr, offset and switch runs at fast_hot took an
+  operating point from ngspice's transient fallback (doc/failures.md).
