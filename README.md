@@ -25,7 +25,9 @@ second at every corner.
 Channel rows come from `signoff run signoff/ascivo.toml` with the OTA on the extracted netlist
 of its drawn core (Magic, parallel fingers merged by `make extracted`) and every other block on
 its schematic ("extracted"); the last two rows come from the switch bench of the same run, the
-restore block alone on its schematic. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and
+restore block alone on its schematic. The rows marked "model" come from the channel model of
+model/channel.py, built at each corner by the model bench of the same run, and from `make ecg`,
+whose figures are model estimates. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and
 fast_hot (ff, 1.32 V, 70 C).
 
 | row | limit | tt | slow_cold | fast_hot | source |
@@ -34,6 +36,8 @@ fast_hot (ff, 1.32 V, 70 C).
 | midband gain at 10 Hz (ac) | 39 to 41 dB | 39.89 | 39.89 | 39.81 | extracted |
 | input noise, 0.5 to 250 Hz | at most 6 uVrms (3 at tt, stretch) | 2.17 | 2.06 | 2.73 | extracted |
 | model's input noise against the transistors' | at most 15 % | 4.05 | 3.64 | 3.11 | model, extracted |
+| R-wave error of a 60 s synthetic ECG against 100 times the input | | -1.13 % | -1.14 % | -1.81 % | model |
+| residual 50 Hz at the output from 10 mV of common mode | | 77 uVrms | 93 uVrms | 88 uVrms | model |
 | high-pass corner | at most 0.7 Hz | 0.011 | 0.00066 | 0.43 | extracted |
 | low-pass corner | at least 300 Hz | 26.4 k | 26.4 k | 25.5 k | extracted |
 | loop-gain phase margin | at least 60 deg | 84.92 | 85.14 | 84.92 | extracted |
@@ -90,6 +94,9 @@ python3 -m pip install -r requirements.txt && make test     # unit tests, then s
 While designing, run one bench at one corner, for example
 `signoff sim signoff/ascivo.toml ac --corner slow_cold --samples 0`. `make crossings` runs each block's
 shortest benches at the six crossings of the specification's ranges (outside CI, doc/records.md).
+`make plots` draws the datasheet's gain and noise curves at the three corners, and `make ecg` runs
+the 60 s synthetic ECG through the model (about 20 minutes on two cores, most of it the cmrr
+row's mismatch samples).
 
 ## Layout of the repository
 
