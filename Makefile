@@ -38,6 +38,11 @@ CROSSING_BENCHES := ota ac loop tone noise cmrr switch offset
 crossings: netlists
 	signoff sim crossings/ascivo.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
 
+# largest 10 Hz input with at most 1 % THD at each corner; recorded in doc/records.md, gates nothing
+.PHONY: linearity
+linearity: netlists
+	signoff sim sweeps/ascivo.toml linearity --corner tt,slow_cold,fast_hot --samples 0 -j 2
+
 # own count of LU.b and the wide-line spaces on the drawn OTA
 rules:
 	$(PYTHON) layout/check_rules.py build/layout/trfc_ota.gds trfc_ota
