@@ -225,3 +225,16 @@ capacitors, the DC point is always the released one, and the bench printed no fi
 - Fix: the bench runs a transient: out falls to 20 mV for 10 ms at 0.4 s, the block starts one
   restore, and S1's current with 1 mV across it during that pulse gives R_on. It prints the
   pulse length and R_on x Cin in percent of it (row switch_settle).
+
+## Linearity bench: drift read as distortion
+- A plain DFT over the last two of four periods gave 0.21 % THD at 1 mV (tt) and 1.52 % at
+  fast_hot, where the harmonics alone give 0.13 % and 0.69 %. Cause: the pseudo-resistors rectify
+  the signal, so the output's mean still rises inside the window (1 mV at tt and 17 mV at
+  fast_hot over the run), and the ramp leaks into every bin. A line fitted along with harmonics
+  1 to 10 removed the ramp but took in content above the tenth harmonic: 2 % of 11th harmonic in
+  a synthetic output read as 1.4 % THD. Fix: benches/thd.py removes the slope of the per-period
+  means, which no harmonic moves, before the DFT at the harmonics; the tests hold the 11th
+  harmonic and a settling offset to near zero.
+- Figures named with the amplitude as printed (thd_pct_2.5) were dropped from signoff's figures
+  without a message, since a dot separates bench and figure. Fix: the decimal point is written
+  as p (thd_pct_2p5).
