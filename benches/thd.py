@@ -44,10 +44,10 @@ def read_waveform(path):
 
 
 def harmonic_amplitudes(time, value, frequency, settle):
-    """Amplitudes of harmonics 1 to 10 over the whole periods that end with the waveform."""
+    """Amplitudes of harmonics 1 to 10 over the whole periods, at least two, that end with the waveform."""
     periods = math.floor((time[-1] - max(settle, time[0])) * frequency + 1e-9)
-    if periods < 1:
-        raise WaveformError(f"no whole period of {frequency} Hz between {settle} s and the end, {time[-1]} s")
+    if periods < 2:
+        raise WaveformError(f"fewer than two whole periods of {frequency} Hz between {settle} s and the end, {time[-1]} s")
     start = time[-1] - periods / frequency
     grid = start + np.arange(periods * POINTS_PER_PERIOD) / (frequency * POINTS_PER_PERIOD)
     samples = np.interp(grid, time, value)
@@ -56,10 +56,9 @@ def harmonic_amplitudes(time, value, frequency, settle):
     # The output's level still moves inside the window (high-pass settling, rectification in the
     # pseudo-resistors), and a plain DFT leaks that drift into the harmonics. The slope of the
     # per-period means is taken out first, because a whole period of any harmonic averages to zero.
-    if periods > 1:
-        means = samples.reshape(periods, POINTS_PER_PERIOD).mean(axis=1)
-        slope = np.polyfit(np.arange(periods) / frequency, means, 1)[0]
-        samples = samples - slope * (grid - grid.mean())
+    means = samples.reshape(periods, POINTS_PER_PERIOD).mean(axis=1)
+    slope = np.polyfit(np.arange(periods) / frequency, means, 1)[0]
+    samples = samples - slope * (grid - grid.mean())
 
     # HARMONICS
     phase = 2 * np.pi * frequency * (grid - start)

@@ -152,9 +152,9 @@ def test_falling_times_fail(tmp_path):
         thd.read_waveform(tmp_path / "reversed.txt")
 
 
-def test_run_shorter_than_a_period_after_settling_fails():
+def test_run_shorter_than_two_periods_after_settling_fails():
     time, value = output({1: (0.1, 0.0)})
-    short = time <= 0.28
+    short = time <= 0.38
     with pytest.raises(thd.WaveformError):
         thd.thd_pct(time[short], value[short], 10, 0.2)
 
