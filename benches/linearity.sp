@@ -17,13 +17,14 @@ xload out vss sampling_load
 .control
 * Peak differential amplitudes in mV. benches/thd.py reads one file an amplitude and takes the
 * same list from its command line in sweeps/ascivo.toml, so the two lists must change together.
-* Four cycles from the DC point a run, the last two analysed; 10 us steps at most, as the restore
-* needs.
-foreach millivolts 1.0 1.1 1.2 1.3 1.45 1.6 1.75 1.9 2.1 2.3 2.5 2.75 3.0 3.3 3.6 4.0 4.4 4.8 5.3
+* Twenty cycles from the DC point a run, the last two analysed: the pseudo-resistors rectify the
+* signal, and at fast_hot (high-pass corner 0.43 Hz) the output's level takes about 2 s to settle.
+* 10 us steps at most, as the restore needs.
+foreach millivolts 1.0 1.9 2.1 2.3 2.5 2.75 3.0 3.3 3.6 4.0
   alterparam amplitude_mv = $millivolts
   reset
   save v(out) v(vss) v(xdut.gp) v(xdut.gn) v(xdut.vref) v(xdut.xrestore.switch_gate)
-  tran 0.1m 0.4 0 10u
+  tran 0.1m 2 0 10u
   let start_off = abs(v(xdut.gp)[0] - v(xdut.vref)[0]) + abs(v(xdut.gn)[0] - v(xdut.vref)[0])
 
   * RESTORE PULSES, AN ACTIVE START COUNTED AS ONE
