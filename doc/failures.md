@@ -226,11 +226,11 @@ capacitors, the DC point is always the released one, and the bench printed no fi
   restore, and S1's current with 1 mV across it during that pulse gives R_on. It prints the
   pulse length and R_on x Cin in percent of it (row switch_settle).
 
-## Linearity bench: drift read as distortion
+## Linearity bench
 - A plain DFT over the last two of four periods gave 0.21 % THD at 1 mV (tt) and 1.52 % at
   fast_hot, where the harmonics alone give 0.13 % and 0.69 %. Cause: the pseudo-resistors rectify
-  the signal, so the output's mean still rises inside the window (1 mV at tt and 17 mV at
-  fast_hot over the run), and the ramp leaks into every bin. A line fitted along with harmonics
+  the signal, so the output's mean still rises inside the window (by 1 mV at tt and 17 mV at
+  fast_hot over those 0.4 s), and the ramp leaks into every bin. A line fitted along with harmonics
   1 to 10 removed the ramp but took in content above the tenth harmonic: 2 % of 11th harmonic in
   a synthetic output read as 1.4 % THD. Fix: benches/thd.py removes the slope of the per-period
   means, which no harmonic moves, before the DFT at the harmonics; the tests hold the 11th
@@ -238,3 +238,9 @@ capacitors, the DC point is always the released one, and the bench printed no fi
 - Figures named with the amplitude as printed (thd_pct_2.5) were dropped from signoff's figures
   without a message, since a dot separates bench and figure. Fix: the decimal point is written
   as p (thd_pct_2p5).
+- With 0.4 s runs the range at fast_hot came out at 2.5 mV, with THD between 0.96 % and 1.004 %
+  from 2.1 to 4.0 mV. Cause: at fast_hot the high-pass time constant is 0.37 s, so the output's
+  level was still rising through the window (0.54 V at rest, 0.81 V settled at 4.0 mV). In 2 s
+  runs THD fell as the level settled, from 1.00 % to 0.59 % at 2.5 mV, and rose from 1.00 % to
+  2.31 % at 4.0 mV, where the output's crest reaches 1.18 V. Fix: every run lasts 2 s, five time
+  constants at fast_hot, and the last two periods are analysed.
