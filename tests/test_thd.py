@@ -21,7 +21,7 @@ def run(*args):
 
 
 def output(harmonics, drift=0.0, seed=1):
-    """0.4 s of a 10 Hz output on uneven time steps, as the channel bench writes it."""
+    """0.4 s of a 10 Hz output on uneven time steps, as ngspice writes it."""
     steps = np.random.default_rng(seed).uniform(0.5e-6, 10e-6, 80000)
     time = np.concatenate(([0.0], np.cumsum(steps)))
     time = np.append(time[time < 0.4], 0.4)
