@@ -20,7 +20,7 @@ xload out vss sampling_load
 * Twenty cycles from the DC point a run, the last two analysed: the pseudo-resistors rectify the
 * signal, and at fast_hot (high-pass corner 0.43 Hz) the output's level takes about 2 s to settle.
 * 10 us steps at most, as the restore needs.
-foreach millivolts 1.0 1.9 2.1 2.3 2.5 2.75 3.0 3.3 3.6 4.0
+foreach millivolts 1.0 1.9 2.1 2.3 2.5 2.75 3.0 3.3 3.6 4.0 4.4 4.8 5.3 5.8
   alterparam amplitude_mv = $millivolts
   reset
   save v(out) v(vss) v(xdut.gp) v(xdut.gn) v(xdut.vref) v(xdut.xrestore.switch_gate)
