@@ -108,6 +108,6 @@ with at most 1 % THD) at tt, slow_cold and fast_hot through sweeps/ascivo.toml, 
 | signoff/ | the configuration, the locked limits and the pending list |
 | crossings/, sweeps/ | configurations that CI does not run, recorded in doc/records.md |
 | layout/ | the KLayout script that draws the OTA core, the one that renders its picture, the own count of two kit rules (check_rules.py) and the merge of the extracted fingers (merge_parallel.py) |
-| model/ | the channel model (channel.py), its bench (bench.py) and the noise integrator used by the noise bench |
+| model/ | the channel model (channel.py), its bench (bench.py), the synthetic ECG (ecg.py) and the noise integrator used by the noise bench |
 | tests/ | unit tests of the project's own measurements; test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design failures, recorded runs, plots |
