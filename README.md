@@ -38,6 +38,7 @@ fast_hot (ff, 1.32 V, 70 C).
 | model's input noise against the transistors' | at most 15 % | 4.05 | 3.64 | 3.11 | model, extracted |
 | R-wave error of a 60 s synthetic ECG against 100 times the input | | -1.13 % | -1.14 % | -1.81 % | model |
 | residual 50 Hz at the output from 10 mV of common mode | | 77 uVrms | 93 uVrms | 88 uVrms | model |
+| linear input range, 10 Hz, THD at most 1 % | | 4.4 mV | 2.1 mV | 3.6 mV | extracted |
 | high-pass corner | at most 0.7 Hz | 0.011 | 0.00066 | 0.43 | extracted |
 | low-pass corner | at least 300 Hz | 26.4 k | 26.4 k | 25.5 k | extracted |
 | loop-gain phase margin | at least 60 deg | 84.92 | 85.14 | 84.92 | extracted |

@@ -226,6 +226,23 @@ spectrum, and the 50 Hz residual goes through the worst CMRR of the cmrr row's 3
 The R-wave error follows the midband gain. The 50 Hz residual is 0.78 to 0.94 uVrms referred to the
 input, under half of the channel's own noise.
 
+## Linear input range
+
+The largest 10 Hz differential input whose output THD (harmonics 2 to 10) stays at or under 1 %,
+from `make linearity` on transistors with the OTA extracted (doc/records.md, where the fast_hot
+run is described):
+
+| corner | linear range (mV peak) | THD there (%) | next amplitude (mV) and its THD (%) |
+|---|---|---|---|
+| tt | 4.4 | 0.65 | 4.8, 3.28 |
+| slow_cold | 2.1 | 0.82 | 2.3, 1.30 |
+| fast_hot | 3.6 | 0.63 | 4.0, 2.31 |
+
+An ECG of up to 2 mV peak stays linear at every corner. At fast_hot the pseudo-resistors
+rectify part of the signal, which holds THD near 0.6 % from 1 mV on and shifts the output's level
+up. At slow_cold the output's trough reaches the folding node's level (0.14 V) and M6 leaves
+saturation.
+
 ## Layout of the OTA core
 
 ![OTA core](trfc_ota_layout.png)

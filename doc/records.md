@@ -133,3 +133,37 @@ ran on 2026-12-25 on commit 9249199, with signoff/pending empty. Both ended SIGN
   0.74 mV, switch settling 3.2 %, restore supply 0.057 uA, recovery 0.127 s, release step
   0.53 mV, no false restore. signoff notes that cmrr, offset and switch runs at fast_hot took an
   operating point from ngspice's transient fallback (doc/failures.md).
+
+## Linear input range
+
+benches/linearity.sp drives 10 Hz differential tones of 1.0 to 5.8 mV peak through the electrode
+model into the channel (transistors, OTA extracted), 2 s a run from the checked DC point, and
+benches/thd.py takes harmonics 2 to 10 over the last two periods after removing the drift of the
+period means. The range is the largest amplitude of the list below which every THD is at most
+1 %. Runs of 2026-12-25 and 26:
+
+- tt and slow_cold: `make linearity` (signoff sim sweeps/ascivo.toml linearity, two cores), one
+  run a corner, 70 minutes each.
+- fast_hot: the same deck and the same THD script, run as four signoff sims of the same corner,
+  each with a quarter of the amplitude list, because one run of the whole list takes 70 minutes;
+  benches/thd.py then ran on the fourteen joined output files. `make linearity` as one run was
+  not completed at fast_hot.
+
+| amplitude (mV) | 1.0 | 1.9 | 2.1 | 2.3 | 2.5 | 2.75 | 3.0 | 3.3 | 3.6 | 4.0 | 4.4 | 4.8 | 5.3 | 5.8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| THD at tt (%) | 0.11 | 0.21 | 0.23 | 0.25 | 0.27 | 0.29 | 0.32 | 0.35 | 0.38 | 0.40 | 0.65 | 3.28 | 8.76 | 7.23 |
+| THD at slow_cold (%) | 0.03 | 0.48 | 0.82 | 1.30 | 1.90 | 2.83 | 3.91 | 5.34 | 6.82 | 8.76 | 5.48 | 7.38 | 87.3 | 91.7 |
+| THD at fast_hot (%) | 0.63 | 0.64 | 0.63 | 0.61 | 0.59 | 0.57 | 0.55 | 0.52 | 0.63 | 2.31 | 5.62 | 9.40 | 14.0 | 27.4 |
+
+| corner | linear range (mV peak) | first amplitude over 1 % | restore pulses |
+|---|---|---|---|
+| tt | 4.4 | 4.8 mV (3.28 %) | from 4.8 mV on |
+| slow_cold | 2.1 | 2.3 mV (1.30 %) | from 4.4 mV on |
+| fast_hot | 3.6 | 4.0 mV (2.31 %) | at 5.8 mV |
+
+At slow_cold vref is 0.36 V, so the trough of a 2.1 mV input (0.15 V) reaches the folding node's
+level (0.14 V), where M6 leaves saturation; the 85 mV overload threshold starts a restore only
+from 4.4 mV on. At fast_hot the pseudo-resistors carry part of the signal (high-pass corner
+0.43 Hz), rectify it and raise the output's level (0.54 V at rest, 0.81 V with 4.0 mV in), which
+holds THD near 0.6 % from 1 mV on and ends the range where the crest nears vdd (1.18 V at 4.0 mV).
+Every figure comes from the transistors with the OTA extracted.
