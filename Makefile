@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TONE_RUN := build/signoff/ascivo.sim.tone/spec/tone/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists layout extracted layout-png record plots gain-plot noise-plot ecg crossings rules test unit signoff pending clean
+.PHONY: all netlists layout extracted layout-png record plots gain-plot noise-plot ecg crossings linearity rules test unit signoff pending clean
 
 all: netlists
 
@@ -71,7 +71,6 @@ crossings: netlists
 	signoff sim crossings/ascivo.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
 
 # largest 10 Hz input with at most 1 % THD at each corner; recorded in doc/records.md, gates nothing
-.PHONY: linearity
 linearity: netlists
 	signoff sim sweeps/ascivo.toml linearity --corner tt,slow_cold,fast_hot --samples 0 -j 2
 
