@@ -240,10 +240,6 @@ class Channel:
         return self.cin / self.feedback_capacitance / (1 + self.loop_error)
 
     @property
-    def midband_gain_db(self):
-        return 20 * math.log10(self.midband_gain)
-
-    @property
     def f_hp(self):
         return self.conductance / (2 * math.pi * self.feedback_capacitance)
 
