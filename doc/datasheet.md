@@ -238,7 +238,9 @@ run is described):
 | slow_cold | 2.1 | 0.82 | 2.3, 1.30 |
 | fast_hot | 3.6 | 0.63 | 4.0, 2.31 |
 
-An ECG of up to 2 mV peak stays linear at every corner. At fast_hot the pseudo-resistors
+The runs last 2 s from the DC point, which settles fast_hot but not tt or slow_cold (high-pass
+time constants of about 14 s and 240 s), so those two figures hold for the first 2 s of a tone.
+An ECG of up to 2 mV peak stays linear at every corner in these runs. At fast_hot the pseudo-resistors
 rectify part of the signal, which holds THD near 0.6 % from 1 mV on and shifts the output's level
 up. At slow_cold the output's trough reaches the folding node's level (0.14 V) and M6 leaves
 saturation.

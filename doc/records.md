@@ -144,10 +144,9 @@ period means. The range is the largest amplitude of the list below which every T
 
 - tt and slow_cold: `make linearity` (signoff sim sweeps/ascivo.toml linearity, two cores), one
   run a corner, 70 minutes each.
-- fast_hot: the same deck and the same THD script, run as four signoff sims of the same corner,
-  each with a quarter of the amplitude list, because one run of the whole list takes 70 minutes;
-  benches/thd.py then ran on the fourteen joined output files. `make linearity` as one run was
-  not completed at fast_hot.
+- fast_hot: first as four signoff sims of the same corner, each with a quarter of the amplitude
+  list, and benches/thd.py on the fourteen joined files; then `make linearity` completed there as
+  one run and printed the same fourteen THD figures and the same range.
 
 | amplitude (mV) | 1.0 | 1.9 | 2.1 | 2.3 | 2.5 | 2.75 | 3.0 | 3.3 | 3.6 | 4.0 | 4.4 | 4.8 | 5.3 | 5.8 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -167,3 +166,9 @@ from 4.4 mV on. At fast_hot the pseudo-resistors carry part of the signal (high-
 0.43 Hz), rectify it and raise the output's level (0.54 V at rest, 0.81 V with 4.0 mV in), which
 holds THD near 0.6 % from 1 mV on and ends the range where the crest nears vdd (1.18 V at 4.0 mV).
 Every figure comes from the transistors with the OTA extracted.
+
+The runs last 2 s from the DC point. That settles fast_hot (high-pass time constant 0.37 s) but
+not tt (about 14 s) or slow_cold (about 240 s): at tt the output's level had risen 0.18 V at
+4.4 mV by the end of the run and THD was still creeping up. The settled range at tt and
+slow_cold would take runs of minutes and was not simulated, so those two figures hold for the
+first 2 s of a tone.
