@@ -64,11 +64,11 @@ ecg: netlists extracted
 
 # each block's shortest benches at the crossings of the specification's ranges; recorded in
 # doc/records.md, gates nothing
-CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ff_passives_wcs,ss_passives_bcs
-CROSSING_BENCHES := ota ac loop tone noise cmrr switch offset
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ff_passives_wcs,ss_passives_bcs,sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high
+CROSSING_BENCHES := ota ac loop tone noise cmrr switch offset recovery
 
-crossings: netlists
-	signoff sim crossings/ascivo.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
+crossings: netlists extracted
+	signoff sim crossings/ascivo.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
 # largest 10 Hz input with at most 1 % THD at each corner; recorded in doc/records.md, gates nothing
 linearity: netlists

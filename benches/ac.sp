@@ -1,4 +1,4 @@
-Ascivo ac: differential gain, high-pass and low-pass corners
+Ascivo ac: differential gain, high-pass and low-pass corners, supply rejection at 50 Hz
 .include ../ip/ecg_channel.spice
 .include fixture.spice
 .include operating_point.spice
@@ -9,7 +9,7 @@ vsn skn body dc -0.15 ac 0.5 180
 xep skp inp electrode
 xen skn inn electrode
 xbias ibias vss bias_source
-xdut vdd vss inp inn out ibias ecg_channel
+xdut vdd vss inp inn out vref ibias ecg_channel
 xload out vss sampling_load
 
 .control
@@ -38,7 +38,26 @@ if $?op_good
     echo "low-pass corner above 1 MHz, outside the sweep"
   end
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref in the operating point or during the analysis, or the restore not released"
+  echo "operating point off: gp or gn more than 50 mV from vcm or out from vref, in the operating point or during the analysis, or the restore not released"
+end
+
+* SUPPLY REJECTION AT 50 HZ
+* vdd steps against vss, so out less vref is what a sampler referred to vref sees, and out alone
+* what one referred to vss sees.
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 50 50
+if off_window(0.05)
+  unset op_good
+end
+let psrr = -db(v(out) - v(vref))
+let psrr_vss = -db(v(out))
+let vref_supply = db(v(vref))
+echo "psrr_vss_db = $&psrr_vss"
+echo "vref_supply_db = $&vref_supply"
+if $?op_good
+  echo "psrr_db = $&psrr"
 end
 .endc
 .end

@@ -10,7 +10,7 @@ vsn skn body dc -0.15 ac {dm/2} 180
 xep skp inp electrode
 xen skn inn electrode
 xbias ibias vss bias_source
-xdut vdd vss inp inn out ibias ecg_channel
+xdut vdd vss inp inn out vref ibias ecg_channel
 xload out vss sampling_load
 
 .control
@@ -39,7 +39,7 @@ echo "cm_gain_db = $&cm_db"
 if $?op_good
   echo "cmrr_db = $&ratio"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref in the operating point or during the analysis, or the restore not released"
+  echo "operating point off: gp or gn more than 50 mV from vcm or out from vref, in the operating point or during the analysis, or the restore not released"
 end
 .endc
 .end

@@ -10,7 +10,7 @@ vsn skn body dc -0.15 sin(-0.15 {-amplitude_mv*0.5m} 10)
 xep skp inp electrode
 xen skn inn electrode
 xbias ibias vss bias_source
-xdut vdd vss inp inn out ibias ecg_channel
+xdut vdd vss inp inn out vref ibias ecg_channel
 xload out vss sampling_load
 
 .options method=gear
@@ -23,9 +23,9 @@ xload out vss sampling_load
 foreach millivolts 1.0 1.9 2.1 2.3 2.5 2.75 3.0 3.3 3.6 4.0 4.4 4.8 5.3 5.8
   alterparam amplitude_mv = $millivolts
   reset
-  save v(out) v(vss) v(xdut.gp) v(xdut.gn) v(xdut.vref) v(xdut.xrestore.switch_gate)
+  save v(out) v(vss) v(xdut.gp) v(xdut.gn) v(xdut.vcm) v(vref) v(xdut.xrestore.switch_gate)
   tran 0.1m 2 0 10u
-  let start_off = abs(v(xdut.gp)[0] - v(xdut.vref)[0]) + abs(v(xdut.gn)[0] - v(xdut.vref)[0])
+  let start_off = abs(v(xdut.gp)[0] - v(xdut.vcm)[0]) + abs(v(xdut.gn)[0] - v(xdut.vcm)[0])
 
   * RESTORE PULSES, AN ACTIVE START COUNTED AS ONE
   let closed = (v(xdut.xrestore.switch_gate) - v(vss)) lt ($vdd_v / 2)
@@ -40,7 +40,7 @@ foreach millivolts 1.0 1.9 2.1 2.3 2.5 2.75 3.0 3.3 3.6 4.0 4.4 4.8 5.3 5.8
     wrdata linearity_{$millivolts}.txt out_abs
     echo "{$millivolts} mV: $&pulses restore pulses"
   else
-    echo "{$millivolts} mV: operating point off, gp or gn more than 50 mV from vref at the start of the run"
+    echo "{$millivolts} mV: operating point off, gp or gn more than 50 mV from vcm at the start of the run"
   end
 end
 .endc

@@ -10,31 +10,33 @@ vsn skn body -0.15
 xep skp inp electrode
 xen skn inn electrode
 xbias ibias vss bias_source
-xdut vdd vss inp inn out ibias ecg_channel_probed
+xdut vdd vss inp inn out vref ibias ecg_channel_probed
 xload out vss sampling_load
 
 * CHANNEL WITH THE LOOP OPENED AT THE OTA OUTPUT, WIRED AS ECG_CHANNEL
-.subckt ecg_channel_probed vdd vss inp inn out ibias
+.subckt ecg_channel_probed vdd vss inp inn out vref ibias
 xbias vdd vss ibias vbp vcn vcp vbn cascode_bias
 xref vdd vss vbn vref ref_follower
-xcaps inp inn gp gn fb vref coupling_caps
-xprp gp vref pseudo_res
-xprn gn fb pseudo_res
+xcaps inp inn gp gn out_return vref coupling_caps
 xota vdd vss gp gn out vbp vcn vcp vbn trfc_ota
-xrestore vdd vss vbn vref fb gp gn fast_restore
+xrestore vdd vss vbn vcm out_return fb gp gn fast_restore
+xshiftout vdd vss vbn out_return fb level_shift
+xshiftref vdd vss vbn vref vcm level_shift
+xprp gp vcm pseudo_res
+xprn gn fb pseudo_res
 xcwp gp vss cparasitic c=200f
 xcwn gn vss cparasitic c=200f
-vprobe out fb dc 0 ac {vinj}
-iprobe vss fb dc 0 ac {iinj}
+vprobe out out_return dc 0 ac {vinj}
+iprobe vss out_return dc 0 ac {iinj}
 .ends
 
 .control
-* voltage injection: Tv = -v(out) / v(xdut.fb)
+* voltage injection: Tv = -v(out) / v(xdut.out_return)
 ac dec 20 1 10meg
 if off_window(0.05)
   unset op_good
 end
-let tv = -v(out) / v(xdut.fb)
+let tv = -v(out) / v(xdut.out_return)
 set tv_plot = $curplot
 
 * current injection: Ti = -i(v.xdut.vprobe) / (1 + i(v.xdut.vprobe))
@@ -58,7 +60,7 @@ if $?op_good
   echo "crossover_hz = $&f_cross"
   echo "pm_deg = $&pm"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref in the operating point or during the analysis, or the restore not released"
+  echo "operating point off: gp or gn more than 50 mV from vcm or out from vref, in the operating point or during the analysis, or the restore not released"
 end
 .endc
 .end

@@ -9,7 +9,7 @@ vsn skn body dc -0.15
 xep skp inp electrode_quiet
 xen skn inn electrode_quiet
 xbias ibias vss bias_source
-xdut vdd vss inp inn out ibias ecg_channel
+xdut vdd vss inp inn out vref ibias ecg_channel
 xload out vss sampling_load
 
 .control
@@ -22,7 +22,7 @@ setplot previous
 if $?op_good
   wrdata noise_spectrum.txt inoise_spectrum
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref in the operating point or during the analysis, or the restore not released"
+  echo "operating point off: gp or gn more than 50 mV from vcm or out from vref, in the operating point or during the analysis, or the restore not released"
 end
 .endc
 .end

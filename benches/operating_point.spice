@@ -41,13 +41,15 @@ foreach factor 3 2 10 5 0
     end
     reset
     op
-    let vref = v(xdut.vref)
-    let vref_now = vref - v(vss)
+    let vref_now = v(vref) - v(vss)
+    let vcm_now = v(xdut.vcm) - v(vss)
     let tail_now = v(xdut.xota.t) - v(vss)
     let supply = v(vdd) - v(vss)
     let released = (v(xdut.xrestore.switch_gate) - v(vss) gt 0.9 * supply) and (v(xdut.xrestore.bridge) - v(vss) lt 0.1 * supply)
-    let opok = (abs(v(xdut.gp) - vref) lt 0.05) and (abs(v(xdut.gn) - vref) lt 0.05) and (abs(v(out) - vref) lt 0.05) and released
+    let inputs_ok = (abs(v(xdut.gp) - v(xdut.vcm)) lt 0.05) and (abs(v(xdut.gn) - v(xdut.vcm)) lt 0.05)
+    let opok = inputs_ok and (abs(v(out) - v(vref)) lt 0.05) and released
     set vref_value = $&vref_now
+    set vcm_value = $&vcm_now
     set tail_value = $&tail_now
     set vdd_v = $&supply
     if opok
@@ -56,6 +58,7 @@ foreach factor 3 2 10 5 0
   end
 end
 echo "vref_v = $vref_value"
+echo "vcm_v = $vcm_value"
 echo "tail_v = $tail_value"
 reset
 .endc

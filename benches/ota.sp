@@ -1,33 +1,35 @@
-Ascivo ota: FVS split and the lesser output-branch current at vref and vref +- 50 mV, input leakage
+Ascivo ota: FVS split and the lesser output-branch current at vcm and vcm +- 50 mV, input leakage
 .include fixture.spice
 
 vdd vdd 0 {vdd}
 xbias ibias 0 bias_source
 xcbias vdd 0 ibias vbp vcn vcp vbn cascode_bias
 xcref vdd 0 vbn vref ref_follower
+xcshift vdd 0 vbn vref cm level_shift
 
-* OTA IN UNITY GAIN, INPUT AT VREF PLUS VCM
-vcm inp vref dc 0
+* OTA IN UNITY GAIN, INPUT AT THE INPUTS' COMMON MODE PLUS VSWEEP
+vsweep inp cm dc 0
 vfb out inn dc 0
 xota vdd 0 inp inn out vbp vcn vcp vbn trfc_ota
 xload out 0 sampling_load
 
 * PSEUDO-RESISTOR AT ZERO BIAS, ITS HIGH-IMPEDANCE END HELD BY A SOURCE
-vpr pra vref dc 0
-xpr pra vref pseudo_res
+vpr pra cm dc 0
+xpr pra cm pseudo_res
 
 * FAST-RESTORE SWITCHES, OPEN
-* The block sees a copy of vref and rests released with out there.
-eref vcopy 0 vref 0 1
-vopenout openout vcopy dc 0
-vopengp opengp vcopy dc 0
-vopengn opengn vcopy dc 0
-xopen vdd 0 vbn vcopy openout opengp opengn fast_restore
+* The block sees copies of the levels it rests at: out at vref, fb, gp and gn at the common mode.
+eref outcopy 0 vref 0 1
+ecm cmcopy 0 cm 0 1
+vopenfb openfb cmcopy dc 0
+vopengp opengp cmcopy dc 0
+vopengn opengn cmcopy dc 0
+xopen vdd 0 vbn cmcopy outcopy openfb opengp opengn fast_restore
 
 .control
 * device roles from ota_devices.py, which finds them in the netlist in use
 save all $tail_saves $fvs_diode_saves $fvs_saves $branch_saves $output_branch_saves
-dc vcm -0.05 0.05 0.05
+dc vsweep -0.05 0.05 0.05
 let ix = ($fvs_ids) / ($tail_ids - ($fvs_diode_ids))
 let branch = 1e9 * ($branch_ids)
 let output_branch = 1e9 * ($output_branch_ids)
@@ -43,9 +45,11 @@ let follow_max = 1e3 * vecmax(follow)
 let x_mid = ix[1]
 let branch_mid = branch[1]
 let vref_mid = v(vref)[1]
+let vcm_mid = v(cm)[1]
 let tail_mid = v(xota.t)[1]
 let folding_mid = v(xota.x1)[1]
 echo "vref_v = $&vref_mid"
+echo "vcm_v = $&vcm_mid"
 echo "tail_v = $&tail_mid"
 echo "folding_v = $&folding_mid"
 echo "x = $&x_mid"
@@ -63,7 +67,7 @@ end
 * LEAKAGE INTO THE INPUT NODES AT VREF
 op
 let states = (v(xopen.switch_gate) gt 0.9 * v(vdd)) and (v(xopen.bridge) lt 0.1 * v(vdd))
-let gate_leak = 1e15 * abs(i(vcm))
+let gate_leak = 1e15 * abs(i(vsweep))
 let pr_leak = 1e15 * abs(i(vpr))
 let s1_leak = 1e15 * abs(i(vopengp))
 let s2_leak = 1e15 * abs(i(vopengn))

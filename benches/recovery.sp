@@ -10,7 +10,7 @@ vsn skn body -0.15
 xep skp inp electrode
 xen skn inn electrode
 xbias ibias vss bias_source
-xdut vdd vss inp inn out ibias ecg_channel
+xdut vdd vss inp inn out vref ibias ecg_channel
 xload out vss sampling_load
 
 .options method=gear
@@ -27,14 +27,14 @@ foreach size -0.3 0.3
   end
   alterparam step = $size
   reset
-  save v(out) v(xdut.vref) v(xdut.xrestore.switch_gate) v(xdut.xrestore.bridge) v(vss)
+  save v(out) v(vref) v(xdut.xrestore.switch_gate) v(xdut.xrestore.bridge) v(vss)
   tran 1m 1.6 0 10u
   if off_window(0.05)
     unset op_good
   end
 
   * SETTLING
-  let error = abs(v(out) - v(xdut.vref))
+  let error = abs(v(out) - v(vref))
   meas tran error_end find error at=1.6
   meas tran back when error=0.02 cross=last
   let settle = back - 0.1
@@ -78,7 +78,7 @@ if $?op_good
   end
   echo "release_mv = $release_value"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref in the operating point or during the analysis, or the restore not released"
+  echo "operating point off: gp or gn more than 50 mV from vcm or out from vref, in the operating point or during the analysis, or the restore not released"
 end
 .endc
 .end

@@ -9,7 +9,7 @@ vsn skn body -0.15
 xep skp inp electrode
 xen skn inn electrode
 xbias ibias vss bias_source
-xdut vdd vss inp inn out ibias ecg_channel
+xdut vdd vss inp inn out vref ibias ecg_channel
 xload out vss sampling_load
 
 .options method=gear
@@ -25,10 +25,10 @@ reset
 * The fast-restore block needs timesteps of at most 10 us (ip/fast_restore.spice).
 alterparam ramp = 1
 reset
-save v(out) v(xdut.vref) v(xdut.xrestore.switch_gate) v(vss) $tail_saves
+save v(out) v(vref) v(xdut.xrestore.switch_gate) v(vss) $tail_saves
 tran 0.1m 1.5 0 10u
 let tail_error = abs(($tail_ids) / $tail_op - 1) / 0.01
-let out_error = abs(v(out) - v(xdut.vref)) / 0.02
+let out_error = abs(v(out) - v(vref)) / 0.02
 let error = (tail_error + out_error + abs(tail_error - out_error)) / 2
 meas tran error_end find error at=1.5
 meas tran settle when error=1 cross=last
@@ -49,7 +49,7 @@ if $?op_good
     echo "tail current or output not settled at the end of the run"
   end
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref in the operating point or during the analysis, or the restore not released"
+  echo "operating point off: gp or gn more than 50 mV from vcm or out from vref, in the operating point or during the analysis, or the restore not released"
 end
 .endc
 .end

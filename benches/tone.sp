@@ -9,14 +9,14 @@ vsn skn body dc -0.15 sin(-0.15 -0.5m 10)
 xep skp inp electrode
 xen skn inn electrode
 xbias ibias vss bias_source
-xdut vdd vss inp inn out ibias ecg_channel
+xdut vdd vss inp inn out vref ibias ecg_channel
 xload out vss sampling_load
 
 .options method=gear
 .control
 * four cycles from the DC point, the last two measured; 10 us steps at most, as the restore needs
 tran 0.1m 0.4 0 10u
-let start_off = abs(v(xdut.gp)[0] - v(xdut.vref)[0]) + abs(v(xdut.gn)[0] - v(xdut.vref)[0])
+let start_off = abs(v(xdut.gp)[0] - v(xdut.vcm)[0]) + abs(v(xdut.gn)[0] - v(xdut.vcm)[0])
 if start_off gt 0.05
   unset op_good
 end
@@ -49,7 +49,7 @@ if $?op_good
   echo "gain_db = $&gain"
   echo "restore_pulses = $&pulses"
 else
-  echo "operating point off: gp, gn or out more than 50 mV from vref in the operating point or during the analysis, or the restore not released"
+  echo "operating point off: gp or gn more than 50 mV from vcm or out from vref, in the operating point or during the analysis, or the restore not released"
 end
 .endc
 .end

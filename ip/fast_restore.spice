@@ -1,4 +1,4 @@
-.subckt fast_restore vdd vss vbn vref out gp gn
+.subckt fast_restore vdd vss vbn vcm out fb gp gn
 * BIAS
 xmbias1 pbias vbn pbias_foot vss sg13_lv_nmos w=0.5u l=10u ; 1/40 of a vbn unit, 10 nA
 xmbias2 pbias_foot vbn vss vss sg13_lv_nmos w=0.5u l=10u ; the only gates on vbn: the drain below is quiet
@@ -150,7 +150,7 @@ xclate late vss cap_cmim w=26u l=26u
 * follower loop that S2 closes has 6 deg of phase margin near 1 MOhm and 57 deg at 40 MOhm, and
 * the gate on vss would give 0.9 MOhm at tt. At slow_cold the replica's gate rests near vss and
 * the switch is 153 MOhm, 4.6 ms with Cin against a 309 ms pulse.
-xmonref switch_on switch_on vref vref sg13_hv_pmos w=40u l=0.4u ng=10 ; five xms1, so that xms1 passes 1/5 of the sink current
+xmonref switch_on switch_on vcm vcm sg13_hv_pmos w=40u l=0.4u ng=10 ; five xms1, so that xms1 passes 1/5 of the sink current
 xmonsink1 switch_on nbias switch_on_foot vss sg13_lv_nmos w=0.15u l=10u ; 1.4 nA at tt, 3.3 nA at fast_hot
 xmonsink2 switch_on_foot nbias vss vss sg13_lv_nmos w=0.15u l=10u
 xcon switch_on vss cap_cmim w=58u l=58u ; 5 pF takes the gate charge of the switches
@@ -188,8 +188,8 @@ xcbridge bridge vss cap_cmim w=26u l=26u
 * its node, so the junction on gp or gn sees no bias. S2a's well is on vref, where the open
 * switch's middle node sits through the clamp: on middle, a well that only off devices define
 * while Newton iterates, the operating point of 6 of 30 fast_hot mismatch samples was not found.
-xms1 gp switch_gate vref vref sg13_hv_pmos w=8u l=0.4u ng=2 ; S1, drain on gp shares one diffusion
-xms2a gn switch_gate middle vref sg13_hv_pmos w=8u l=0.4u ng=2 ; S2a, twin of S1 so that their charges cancel at out
-xms2b middle bridge out vss sg13_hv_nmos w=0.3u l=0.45u ; S2b, MOhm beside S2a, minimum charge
-xms2c middle clamp vref vss sg13_hv_nmos w=0.3u l=0.45u ; clamp holds middle at vref while open
+xms1 gp switch_gate vcm vcm sg13_hv_pmos w=8u l=0.4u ng=2 ; S1, drain on gp shares one diffusion
+xms2a gn switch_gate middle vcm sg13_hv_pmos w=8u l=0.4u ng=2 ; S2a, twin of S1 so that their charges cancel at out
+xms2b middle bridge fb vss sg13_hv_nmos w=0.3u l=0.45u ; S2b, MOhm beside S2a, minimum charge
+xms2c middle clamp vcm vss sg13_hv_nmos w=0.3u l=0.45u ; clamp holds middle at vref while open
 .ends

@@ -70,7 +70,8 @@ def header(environment):
     return f".include {environment['header']}\n.include {environment['netlist']}\n.include {ROOT / 'benches' / 'fixture.spice'}\n"
 
 
-SUPPLY = "vss vss 0 0\nvdd vdd 0 {vdd}\nxsource ibias vss bias_source\nxbias vdd vss ibias vbp vcn vcp vbn cascode_bias\nxref vdd vss vbn vref ref_follower\n"
+SUPPLY = ("vss vss 0 0\nvdd vdd 0 {vdd}\nxsource ibias vss bias_source\nxbias vdd vss ibias vbp vcn vcp vbn cascode_bias\n"
+          "xref vdd vss vbn vref ref_follower\nxshiftref vdd vss vbn vref vcm level_shift\n")
 
 
 # OTA IN THE CHANNEL'S BIAS
@@ -81,9 +82,10 @@ def ota_deck(environment, segments, models):
             path = f"@n.xota.{name}.n{models[name]}"
             prints.append("print " + " ".join(f"{path}[{quantity}]" for quantity in DEVICE_QUANTITIES))
     body = "\n".join(prints)
-    return (f"Ascivo model: OTA in the channel's bias, unity gain at vref\n{header(environment)}{SUPPLY}"
-            "xota vdd vss vref out out vbp vcn vcp vbn trfc_ota\nxload out vss sampling_load\n"
-            f".control\nop\nlet vref_v = v(vref)\nlet out_v = v(out)\necho \"vref_v = $&vref_v\"\necho \"out_v = $&out_v\"\n{body}\n.endc\n.end\n")
+    return (f"Ascivo model: OTA in the channel's bias, unity gain at vcm\n{header(environment)}{SUPPLY}"
+            "xota vdd vss vcm out out vbp vcn vcp vbn trfc_ota\nxload out vss sampling_load\n"
+            f".control\nop\nlet vref_v = v(vref)\nlet vcm_v = v(vcm)\nlet out_v = v(out)\necho \"vref_v = $&vref_v\"\necho \"vcm_v = $&vcm_v\"\n"
+            f"echo \"out_v = $&out_v\"\n{body}\n.endc\n.end\n")
 
 
 def ota_from(values, segments, models, devices):
@@ -171,19 +173,26 @@ def caps_deck(environment, loads):
 
 
 # PSEUDO-RESISTOR AND RESTORE SWITCHES
-def pseudo_res_deck(environment, vref):
-    return (f"Ascivo model: pseudo-resistor admittance at vref\n{header(environment)}"
-            f"xa a1 b1 pseudo_res\nva1 a1 0 dc {vref} ac 1\nvb1 b1 0 dc {vref}\n"
-            f"xb a2 b2 pseudo_res\nva2 a2 0 dc {vref}\nvb2 b2 0 dc {vref} ac 1\n"
+def pseudo_res_deck(environment, vcm):
+    return (f"Ascivo model: pseudo-resistor admittance at vcm\n{header(environment)}"
+            f"xa a1 b1 pseudo_res\nva1 a1 0 dc {vcm} ac 1\nvb1 b1 0 dc {vcm}\n"
+            f"xb a2 b2 pseudo_res\nva2 a2 0 dc {vcm}\nvb2 b2 0 dc {vcm} ac 1\n"
             ".control\nac lin 1 1m 1m\nlet conductance = -real(i(va1))\necho \"conductance = $&conductance\"\n"
             "ac lin 1 10 10\nlet c_a = -imag(i(va1)) / (2 * pi * 10)\nlet c_b = -imag(i(vb2)) / (2 * pi * 10)\n"
             "echo \"c_a = $&c_a\"\necho \"c_b = $&c_b\"\n.endc\n.end\n")
 
 
-def restore_deck(environment, vref):
-    return (f"Ascivo model: open restore switches at vref\n{header(environment)}{SUPPLY}"
-            f"vout out vss {vref}\nvgp gp vss dc {vref} ac 1\nvgn gn vss dc {vref}\n"
-            f"xrestore vdd vss vbn vref out gp gn fast_restore\n"
+# LEVEL SHIFT ON THE OUTPUT
+def shift_deck(environment, vref):
+    return (f"Ascivo model: level shift from out to fb, gain at 1 Hz with out at vref\n{header(environment)}{SUPPLY}"
+            f"vout out vss dc {vref} ac 1\nxshiftout vdd vss vbn out fb level_shift\n"
+            ".control\nac lin 1 1 1\nlet shift_gain = real(v(fb))\necho \"shift_gain = $&shift_gain\"\n.endc\n.end\n")
+
+
+def restore_deck(environment, vref, vcm):
+    return (f"Ascivo model: open restore switches, out at vref, the rest at vcm\n{header(environment)}{SUPPLY}"
+            f"vout out vss {vref}\nvfb fb vss {vcm}\nvgp gp vss dc {vcm} ac 1\nvgn gn vss dc {vcm}\n"
+            f"xrestore vdd vss vbn vcm out fb gp gn fast_restore\n"
             ".control\nop\nlet supply = v(vdd)\nlet released = (v(xrestore.switch_gate) gt 0.9 * supply) and (v(xrestore.bridge) lt 0.1 * supply)\n"
             "echo \"released = $&released\"\n"
             "ac lin 1 10 10\nlet c_gp = -imag(i(vgp)) / (2 * pi * 10)\necho \"c_gp = $&c_gp\"\n"
@@ -205,9 +214,9 @@ def build(environment):
     models = {device[0]: device[5] for device in devices}
 
     _folder, values = run_deck(work, "ota", ota_deck(environment, segments, models))
-    vref = need(values, "vref_v", "ota")
-    if abs(need(values, "out_v", "ota") - vref) > 0.05:
-        raise BenchError(f"ota: output {values['out_v']:.4f} V is more than 50 mV from vref {vref:.4f} V")
+    vref, vcm = need(values, "vref_v", "ota"), need(values, "vcm_v", "ota")
+    if abs(need(values, "out_v", "ota") - vcm) > 0.05:
+        raise BenchError(f"ota: output {values['out_v']:.4f} V is more than 50 mV from vcm {vcm:.4f} V")
     ota, gates, ota_output, folding = ota_from(values, segments, models, devices)
     ota.folding_wire = wire_capacitance(netlist_text, "trfc_ota", "inn", {folding})
 
@@ -217,11 +226,14 @@ def build(environment):
     capacitance = {probe: need(caps, probe, "caps") for probe in probes}
     wire = {node: sum(value for probe, value in capacitance.items() if probe.startswith(f"wire_{node}_")) for node in ("gp", "gn")}
 
-    _folder, pseudo = run_deck(work, "pseudo_res", pseudo_res_deck(environment, vref))
+    _folder, pseudo = run_deck(work, "pseudo_res", pseudo_res_deck(environment, vcm))
     conductance = need(pseudo, "conductance", "pseudo_res")
     c_a, c_b = need(pseudo, "c_a", "pseudo_res"), need(pseudo, "c_b", "pseudo_res")
 
-    _folder, restore = run_deck(work, "restore", restore_deck(environment, vref))
+    _folder, shift = run_deck(work, "shift", shift_deck(environment, vref))
+    shift_gain = need(shift, "shift_gain", "shift")
+
+    _folder, restore = run_deck(work, "restore", restore_deck(environment, vref, vcm))
     if need(restore, "released", "restore") != 1:
         raise BenchError("restore: the block is not released at its operating point")
     c_restore = {node: need(restore, f"c_{node}", "restore") for node in ("gp", "gn")}
@@ -232,7 +244,7 @@ def build(environment):
     # the wire between the inputs carries the OTA's differential input alone, so it counts twice
     extracted = {"inp": wires["inp"] - wires["inp_out"] + wires["inputs"], "inn": wires["inn"] - wires["inn_out"] + wires["inputs"],
                  "out": wires["out"] - wires["inn_out"] - wires["inp_out"], "inn_out": wires["inn_out"], "inp_out": wires["inp_out"]}
-    sources = {"vref_v": vref, "cin_gp": capacitance["cin_gp"], "cf_gp": capacitance["cf_gp"],
+    sources = {"vref_v": vref, "vcm_v": vcm, "cin_gp": capacitance["cin_gp"], "cf_gp": capacitance["cf_gp"],
                "gates_gp": gates["inp"], "gates_gn": gates["inn"], "wire_gp": wire["gp"], "wire_gn": wire["gn"],
                "restore_gp": c_restore["gp"], "restore_gn": c_restore["gn"], "pseudo_res_a": c_a, "pseudo_res_b": c_b,
                "ota_wires_inp": extracted["inp"], "ota_wires_inn": extracted["inn"], "ota_wires_out": extracted["out"],
@@ -245,6 +257,7 @@ def build(environment):
         cp_gn=gates["inn"] + wire["gn"] + c_restore["gn"] + extracted["inn"],
         c_gp=capacitance["cin_gp"] + capacitance["cf_gp"] + c_a + gates["inp"] + wire["gp"] + c_restore["gp"] + extracted["inp"] + extracted["inp_out"],
         conductance=conductance,
+        shift_gain=shift_gain,
         c_load=capacitance["load"] + ota_output + extracted["out"] + (c_b - c_a),
         ota=ota, sources=sources)
 

@@ -211,12 +211,13 @@ class Channel:
     cp_gn: float  # F, gn to ground besides Cin and Cf: OTA gates, wires, restore switch
     c_gp: float  # F, all of gp to ground: Cin, Cf and the same parasitics
     conductance: float  # S, pseudo-resistor across Cf at operating point
+    shift_gain: float  # fb over out: the level shift between the output and gn's pseudo-resistor
     c_load: float  # F, sampling load and the OTA's own output capacitance
     ota: Ota
     sources: dict = field(default_factory=dict)
 
     def __post_init__(self):
-        for name in ("cin", "cf", "conductance", "c_load"):
+        for name in ("cin", "cf", "conductance", "shift_gain", "c_load"):
             if not getattr(self, name) > 0:
                 raise ModelError(f"{name} must be positive, not {getattr(self, name)!r}")
         if self.cp_gn < 0 or self.c_gp < self.cin:
@@ -240,8 +241,13 @@ class Channel:
         return self.cin / self.feedback_capacitance / (1 + self.loop_error)
 
     @property
+    def dc_conductance(self):
+        """gn's pseudo-resistor seen from the output: its far end follows out through the level shift."""
+        return self.shift_gain * self.conductance
+
+    @property
     def f_hp(self):
-        return self.conductance / (2 * math.pi * self.feedback_capacitance)
+        return self.dc_conductance / (2 * math.pi * self.feedback_capacitance)
 
     @property
     def f_lp(self):
@@ -253,16 +259,16 @@ class Channel:
         return 1 / (1 + s / (2 * math.pi * self.f_lp)) / (1 + self.loop_error)
 
     def transfer(self, frequency):
-        """Differential gain, output over input: Cin Zf s, Zf = 1 / (G + s Cf), times the closed-loop pole."""
+        """Differential gain, output over input: Cin Zf s, Zf = 1 / (g G + s Cf), times the closed-loop pole."""
         s = 2j * math.pi * np.asarray(frequency, dtype=float)
-        feedback = 1 / (self.conductance + s * self.feedback_capacitance)
+        feedback = 1 / (self.dc_conductance + s * self.feedback_capacitance)
         return self.cin * s * feedback * self._low_pass(s)
 
     def output_noise_shares(self, frequency):
         """Output noise by source, V^2/Hz: each OTA role through the noise gain, each pseudo-resistor's 4kTG through its node."""
         frequency = np.asarray(frequency, dtype=float)
         s = 2j * math.pi * frequency
-        feedback = 1 / (self.conductance + s * self.feedback_capacitance)
+        feedback = 1 / (self.dc_conductance + s * self.feedback_capacitance)
         noise_gain = 1 + feedback * s * (self.cin + self.cp_gn)
         gp_node = self.conductance + s * self.c_gp
         current = resistor_current_psd(self.conductance, self.temp_c)

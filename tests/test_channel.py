@@ -45,7 +45,7 @@ def quiet_ota():
 
 def channel_with(amplifier, **values):
     settings = dict(corner="tt", temp_c=TEMP, cin=30e-12, cf=0.3e-12, cp_gn=4.7e-12, c_gp=35e-12,
-                    conductance=2e-14, c_load=5e-12, ota=amplifier)
+                    conductance=2e-14, shift_gain=1.0, c_load=5e-12, ota=amplifier)
     settings.update(values)
     return Channel(**settings)
 
@@ -155,6 +155,17 @@ def test_high_pass_is_one_pole_of_the_pseudo_resistor_and_cf():
     response = model.transfer(np.array([model.f_hp]))[0] / model.midband_gain
     assert abs(response) == pytest.approx(1 / math.sqrt(2), rel=1e-3)
     assert math.degrees(np.angle(response)) == pytest.approx(45, abs=0.1)
+
+
+def test_level_shift_gain_scales_the_high_pass_and_not_the_band():
+    model = channel_with(ota(), shift_gain=0.8)
+    assert model.f_hp == pytest.approx(0.8 * 2e-14 / (2 * math.pi * 0.3e-12), rel=1e-12)
+    assert model.f_hp == pytest.approx(0.8 * channel_with(ota()).f_hp, rel=1e-12)
+    response = model.transfer(np.array([model.f_hp]))[0] / model.midband_gain
+    assert abs(response) == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    assert abs(model.transfer(np.array([10.0]))[0]) == pytest.approx(abs(channel_with(ota()).transfer(np.array([10.0]))[0]), rel=1e-6)
+    with pytest.raises(ModelError, match="shift_gain"):
+        channel_with(ota(), shift_gain=0.0)
 
 
 def test_low_pass_is_beta_gm_over_the_loaded_output():
