@@ -262,3 +262,31 @@ its devices by their model name (PSP reports no node voltages after an .ac or .n
   runs THD fell as the level settled, from 1.00 % to 0.59 % at 2.5 mV, and rose from 1.00 % to
   2.31 % at 4.0 mV, where the output's crest reaches 1.18 V. Fix: every run lasts 2 s, five time
   constants at fast_hot, and the last two periods are analysed.
+
+## Level shift and reference at mid-supply (block bench benches/level_shift.sp)
+- A level shift whose follower had its bulk on vss tracked out with a gain of 0.89: 35 to 40 mV
+  of error over out = vref +- 0.3 V at every corner, against 10 mV. Cause: body effect, with the
+  source moving 0.6 V. Fix: the follower sits in an isolated p-well (isolbox) tied to its source;
+  what is left is the follower's DIBL, 5 mV at either end of the swing, and the sink's loss of
+  current at the slow_cold trough, 2 mV more there (7.1 mV in all).
+- With the isolbox ring on vdd, a deck with ground on vss at fast_hot converged on a false point
+  (fb 0.92 V below vss, 1.3 mA from vdd), and the vdd ramp from zero failed in 6 to 10 of 30
+  mismatch samples a corner (false point at zero supply, then "timestep too small"). Cause: the
+  kit's p-well-to-ring diode has a breakdown branch (bv 9.7 V, nbv 0.1) behind an internal series
+  node, and Newton reached it from a first guess that forward-biased the well. Fix: ring and
+  buried layer on the follower's source, so that this diode has no voltage across it.
+- With the ring on the source, 18 of 90 mismatch ramps still stopped with "timestep too small"
+  in the buried-layer-to-substrate diode, 0.2 to 0.4 ms into the ramp while fb sat 30 to 40 mV
+  above vss. Fix: gear integration in the block bench, as in the channel's start-up bench.
+- A sink made of a local weak-inversion mirror (for more headroom at the trough) made tracking
+  worse, 10.4 mV at slow_cold, and drew up to 80 nA at fast_hot. Cause: DIBL of its single long
+  output device. Fix: the sink stays four vbn-gated devices in series (1/40 of a unit, 11 to 12 nA),
+  which keep 88 % of their current at the 70 mV trough.
+- The reference with a second replica diode of the follower's density (2.5 um) and a vbn-unit sink
+  put vref 42 to 60 mV under vdd/2. Cause: the follower's body effect at vsb = vref. Narrower
+  replicas (0.75 um) with the vbn sink left vref from 13 mV under vdd/2 at slow_cold to 13 mV over
+  at fast_hot, because the divider current ran from 0.11 to 0.26 uA while the follower's stayed at
+  0.2 uA. Replicas 10 um long, for less mismatch, spread it to -33..+10 mV. Fix: replicas at the
+  follower's length and 2.3 times its density, and a sink that copies the lower replica, so that
+  both densities follow the divider: vref within 10 mV of vdd/2 at the three corners and ten
+  crossings.
