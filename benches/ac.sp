@@ -42,8 +42,12 @@ else
 end
 
 * SUPPLY REJECTION AT 50 HZ
-* vdd steps against vss, so out less vref is what a sampler referred to vref sees, and out alone
-* what one referred to vss sees.
+* The differential gain over the gain from vdd, stepped against vss, as the cmrr bench takes the
+* common mode: to out less vref, what a sampler referred to vref sees, and to out alone, what one
+* referred to vss sees. The supply's gain to out less vref is printed as well.
+ac lin 1 50 50
+let gain_50 = abs(v(out) / (v(skp) - v(skn)))
+set gain_50_value = $&gain_50
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0
 alter @vdd[acmag] = 1
@@ -51,9 +55,12 @@ ac lin 1 50 50
 if off_window(0.05)
   unset op_good
 end
-let psrr = -db(v(out) - v(vref))
-let psrr_vss = -db(v(out))
+let supply_out = abs(v(out) - v(vref))
+let psrr = 20 * log10($gain_50_value / supply_out)
+let psrr_vss = 20 * log10($gain_50_value / abs(v(out)))
+let supply_gain = 20 * log10(supply_out)
 let vref_supply = db(v(vref))
+echo "supply_gain_db = $&supply_gain"
 echo "psrr_vss_db = $&psrr_vss"
 echo "vref_supply_db = $&vref_supply"
 if $?op_good

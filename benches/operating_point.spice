@@ -1,7 +1,7 @@
-* SUPPLY, GROUND NEAR VREF
-* SPICE ground sits vshift above vss, from the reference's simulated tracking of vdd, so that the
-* TOhm input nodes sit near 0 V (fixture.spice, convergence).
-.param vshift={0.449 + 0.74*(vdd - 1.2)}
+* SUPPLY, GROUND NEAR VCM
+* SPICE ground sits vshift above vss, at vcm as simulated at the three corners (0.324, 0.429 and
+* 0.549 V), so that the TOhm input nodes sit near 0 V (fixture.spice, convergence).
+.param vshift={0.43 + 0.96*(vdd - 1.2)}
 .param ramp=0
 vss vss 0 {-vshift}
 * With ramp=1 vdd rises from zero in 1 ms (benches/startup.sp). The breakpoints every 50 us keep
