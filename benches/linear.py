@@ -27,13 +27,15 @@ POINTS_PER_PERIOD = 1000
 # pseudo-resistor scan: offsets of the far end in V, then rounds of finer points inside the bracket
 COARSE_OFFSETS = (-0.3, -0.1, -0.03, -0.01, 0.0, 0.01, 0.03, 0.1, 0.3)
 FINE_POINTS = 5
-BRACKET_V = 2e-3
+BRACKET_V = 10e-3  # interpolation inside 10 mV is within 1 mV; finer rounds at slow_cold disagreed by more
 SETTLE_V = 0.5e-3
-REPEATS = 5
+REPEATS = (5, 10, 20)  # drive repetitions, more where the inner node settles slowly (slow_cold)
 
 # The scan's mean currents are fA and less, far under ngspice's default abstol of 1 pA; with
-# these tolerances they agree with reltol=1e-6 to 1e-4 of their value.
-SCAN_OPTIONS = "method=gear reltol=1e-4 abstol=1e-18 vntol=1e-6"
+# these tolerances they agree with reltol=1e-6 to 1e-4 of their value. gmin is the channel
+# decks' (benches/fixture.spice): at slow_cold the default 1e-12 S across the devices' junctions
+# passes more current than the pseudo-resistor itself.
+SCAN_OPTIONS = "method=gear reltol=1e-4 abstol=1e-18 vntol=1e-6 gmin=1e-15"
 
 NGSPICE_ERROR = re.compile(ota_devices.NGSPICE_ERROR.pattern + r"|checkvalid|timestep too small", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)\s*$")
@@ -108,19 +110,25 @@ def bracket(offsets, currents):
     return low, high
 
 
-def settled_offset(measure, coarse=COARSE_OFFSETS, points=FINE_POINTS, width=BRACKET_V):
+def settled_offset(measure, coarse=COARSE_OFFSETS, points=FINE_POINTS, width=BRACKET_V, repeats=REPEATS):
     """Zero of the mean current, by a coarse grid and then finer grids inside the bracket.
 
-    measure(offsets) returns the mean current at each offset over the last and the next-to-last
-    repetition of the drive; the zero must agree between the two to SETTLE_V.
+    measure(offsets, repeats) returns the mean current at each offset over the last and the
+    next-to-last of that many repetitions of the drive; the zero must agree between the two to
+    SETTLE_V, with the fewest repetitions of REPEATS that bring it there, and no fewer in the
+    finer rounds.
     """
-    offsets = list(coarse)
+    offsets, tried = list(coarse), 0
     while True:
-        last, before = measure(offsets)
-        zero = zero_offset(offsets, last)
-        if abs(zero - zero_offset(offsets, before)) > SETTLE_V:
-            raise BenchError(f"the pseudo-resistor's inner node has not settled: zero at {zero * 1e3:.2f} mV in the last "
-                             f"repetition, {zero_offset(offsets, before) * 1e3:.2f} mV in the one before")
+        # a finer round keeps the repetitions that settled the round before
+        for tried, count in enumerate(repeats[tried:], tried):
+            last, before = measure(offsets, count)
+            zero, previous = zero_offset(offsets, last), zero_offset(offsets, before)
+            if abs(zero - previous) <= SETTLE_V:
+                break
+        else:
+            raise BenchError(f"the pseudo-resistor's inner node has not settled after {repeats[-1]} repetitions: zero at "
+                             f"{zero * 1e3:.2f} mV in the last, {previous * 1e3:.2f} mV in the one before")
         low, high = bracket(offsets, last)
         if high - low <= width:
             return zero
@@ -129,17 +137,19 @@ def settled_offset(measure, coarse=COARSE_OFFSETS, points=FINE_POINTS, width=BRA
 
 
 # PSEUDO-RESISTOR DECK
-def scan_deck(includes, near, far, offsets, repeats):
-    """pseudo_res instances from a driven near end to the far end plus an offset each, with their mean
+def scan_deck(includes, near, far, well, offsets, repeats):
+    """pseudo_res instances from a driven near end to the far end plus an offset each, the near
+    device's well on the recorded well node and the far device's on its own end, with their mean
     currents from near to far over the last two repetitions of the drive."""
     period = PERIODS / FREQUENCY
     lines = ["Ascivo linear: mean current of the pseudo-resistor against the far end's offset",
              *(f".include {path}" for path in includes),
              f"vnear near 0 {pwl(near[0], near[1], period)}",
-             f"vfar far 0 {pwl(far[0], far[1], period)}"]
+             f"vfar far 0 {pwl(far[0], far[1], period)}",
+             f"vwell well 0 {pwl(well[0], well[1], period)}"]
     for index, offset in enumerate(offsets):
         lines += [f"vsense{index} near a{index} 0", f"voffset{index} b{index} far {offset:.9g}",
-                  f"xpr{index} a{index} b{index} pseudo_res"]
+                  f"xpr{index} a{index} b{index} well b{index} pseudo_res"]
     stop = repeats * period
     spacing = 1 / (FREQUENCY * POINTS_PER_PERIOD)
     lines += [f".options {SCAN_OPTIONS}", ".control",
@@ -188,9 +198,9 @@ def need(values, name, deck):
 
 
 class Bench:
-    def __init__(self, work, header, netlist, far_end, rest_node, deck):
+    def __init__(self, work, header, netlist, far_end, well_node, rest_node, deck):
         self.work, self.header, self.netlist = Path(work).resolve(), Path(header).resolve(), Path(netlist).resolve()
-        self.far_end, self.rest_node, self.deck = far_end, rest_node, deck
+        self.far_end, self.well_node, self.rest_node, self.deck = far_end, well_node, rest_node, deck
         self.scans = 0
 
     def channel(self, name, level_step):
@@ -198,26 +208,27 @@ class Bench:
         folder = self.work / name
         folder.mkdir(parents=True, exist_ok=True)
         settings = folder / "settings.spice"
-        settings.write_text(f".control\nset far_end = {self.far_end}\nset rest_node = {self.rest_node}\n"
+        settings.write_text(f".control\nset far_end = {self.far_end}\nset well_node = {self.well_node}\nset rest_node = {self.rest_node}\n"
                             f"alterparam level_step = {level_step:.9g}\n.endc\n")
         values = run_deck(folder, name, ota_devices.compose(self.deck, self.header, self.netlist, settings))
         if "restore_pulses" not in values:
             raise BenchError(f"{name}: the run did not start from the checked operating point")
-        waveforms = {key: read(folder / f"linear_{key}.txt") for key in ("out", "rest", "near", "far")}
+        waveforms = {key: read(folder / f"linear_{key}.txt") for key in ("out", "rest", "near", "far", "well")}
         return waveforms, values["restore_pulses"]
 
     def scan(self, waveforms):
         """Offset of the far end that brings the pseudo-resistor's mean current to zero, and the mean current at no offset."""
         near = window(*waveforms["near"])[:2]
         far = window(*waveforms["far"])[:2]
+        well = window(*waveforms["well"])[:2]
         self.scans += 1
         folder = self.work / f"scan_{self.scans}"
         rounds, at_zero = 0, {}
 
-        def measure(offsets):
+        def measure(offsets, repeats):
             nonlocal rounds
             rounds += 1
-            values = run_deck(folder, f"round_{rounds}", scan_deck((self.header, self.netlist), near, far, offsets, REPEATS))
+            values = run_deck(folder, f"round_{rounds}", scan_deck((self.header, self.netlist), near, far, well, offsets, repeats))
             last = [need(values, f"current_last_{index}", "scan") for index in range(len(offsets))]
             before = [need(values, f"current_before_{index}", "scan") for index in range(len(offsets))]
             at_zero.update((offset, current) for offset, current in zip(offsets, last) if offset == 0)
@@ -256,8 +267,9 @@ def report(thd_value, level, rest, residual, pulses, low, high, current, drift):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--far-end", default="out", help="node at the far end of gn's pseudo-resistor")
-    parser.add_argument("--rest", default="xdut.vref", help="node at the output's resting level")
+    parser.add_argument("--far-end", default="xdut.fb", help="node at the far end of gn's pseudo-resistor")
+    parser.add_argument("--well", default="xdut.vcm", help="node of the well of that pseudo-resistor's device on gn")
+    parser.add_argument("--rest", default="vref", help="node at the output's resting level")
     parser.add_argument("--deck", default=str(BENCHES / "linear.sp"))
     args = parser.parse_args(argv)
 
@@ -269,7 +281,7 @@ def main(argv=None):
         return 2
 
     try:
-        bench = Bench(work, header, netlist, args.far_end, args.rest, args.deck)
+        bench = Bench(work, header, netlist, args.far_end, args.well, args.rest, args.deck)
 
         # TONE FROM REST
         waveforms, pulses = bench.channel("tone", 0.0)

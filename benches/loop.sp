@@ -22,8 +22,8 @@ xota vdd vss gp gn out vbp vcn vcp vbn trfc_ota
 xrestore vdd vss vbn vcm out_return fb gp gn fast_restore
 xshiftout vdd vss vbn out_return fb level_shift
 xshiftref vdd vss vbn vref vcm level_shift
-xprp gp vcm pseudo_res
-xprn gn fb pseudo_res
+xprp gp vcm vcm vcm pseudo_res
+xprn gn fb vcm fb pseudo_res
 xcwp gp vss cparasitic c=200f
 xcwn gn vss cparasitic c=200f
 vprobe out out_return dc 0 ac {vinj}

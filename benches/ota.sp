@@ -15,7 +15,7 @@ xload out 0 sampling_load
 
 * PSEUDO-RESISTOR AT ZERO BIAS, ITS HIGH-IMPEDANCE END HELD BY A SOURCE
 vpr pra cm dc 0
-xpr pra cm pseudo_res
+xpr pra cm cm cm pseudo_res
 
 * FAST-RESTORE SWITCHES, OPEN
 * The block sees copies of the levels it rests at: out at vref, fb, gp and gn at the common mode.

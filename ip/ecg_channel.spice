@@ -10,8 +10,8 @@ xrestore vdd vss vbn vcm out fb gp gn fast_restore
 * output rests at vref; the two shifts' mismatch is the output's offset.
 xshiftout vdd vss vbn out fb level_shift
 xshiftref vdd vss vbn vref vcm level_shift
-xprp gp vcm pseudo_res
-xprn gn fb pseudo_res
+xprp gp vcm vcm vcm pseudo_res
+xprn gn fb vcm fb pseudo_res
 
 * WIRE LOADS
 xcwp gp vss cparasitic c=200f ; route from Cin to the OTA gates, bottom plates of Cin

@@ -175,8 +175,8 @@ def caps_deck(environment, loads):
 # PSEUDO-RESISTOR AND RESTORE SWITCHES
 def pseudo_res_deck(environment, vcm):
     return (f"Ascivo model: pseudo-resistor admittance at vcm\n{header(environment)}"
-            f"xa a1 b1 pseudo_res\nva1 a1 0 dc {vcm} ac 1\nvb1 b1 0 dc {vcm}\n"
-            f"xb a2 b2 pseudo_res\nva2 a2 0 dc {vcm}\nvb2 b2 0 dc {vcm} ac 1\n"
+            f"xa a1 b1 b1 b1 pseudo_res\nva1 a1 0 dc {vcm} ac 1\nvb1 b1 0 dc {vcm}\n"
+            f"xb a2 b2 b2 b2 pseudo_res\nva2 a2 0 dc {vcm}\nvb2 b2 0 dc {vcm} ac 1\n"
             ".control\nac lin 1 1m 1m\nlet conductance = -real(i(va1))\necho \"conductance = $&conductance\"\n"
             "ac lin 1 10 10\nlet c_a = -imag(i(va1)) / (2 * pi * 10)\nlet c_b = -imag(i(vb2)) / (2 * pi * 10)\n"
             "echo \"c_a = $&c_a\"\necho \"c_b = $&c_b\"\n.endc\n.end\n")

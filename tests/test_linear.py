@@ -20,7 +20,7 @@ def pseudo_resistor(centre, scale=0.05, conductance=1e-13):
     """Mean current of an odd I-V about a centre voltage, driven by a 0.3 V, 10 Hz swing plus an offset."""
     phase = np.linspace(0, 2 * np.pi, 4000, endpoint=False)
 
-    def measure(offsets):
+    def measure(offsets, repeats):
         currents = [conductance * scale * np.mean(np.sinh((-0.3 * np.sin(phase) - offset - centre) / scale))
                     for offset in offsets]
         return currents, currents
@@ -121,10 +121,22 @@ def test_missing_or_garbled_current_fails():
 def test_unsettled_inner_node_fails():
     now, earlier = pseudo_resistor(-0.010), pseudo_resistor(-0.012)
 
-    def drifting(offsets):
-        return now(offsets)[0], earlier(offsets)[0]
+    def drifting(offsets, repeats):
+        return now(offsets, repeats)[0], earlier(offsets, repeats)[0]
     with pytest.raises(linear.BenchError, match="not settled"):
         linear.settled_offset(drifting)
+
+
+def test_more_repetitions_where_the_inner_node_settles_slowly():
+    settled, drifting = pseudo_resistor(-0.052), pseudo_resistor(-0.055)
+    asked = []
+
+    def measure(offsets, repeats):
+        asked.append(repeats)
+        return settled(offsets, repeats)[0], (drifting if repeats < 10 else settled)(offsets, repeats)[0]
+    assert linear.settled_offset(measure) == pytest.approx(0.052, abs=0.5e-3)
+    assert asked[:2] == [5, 10]
+    assert set(asked[2:]) == {10}
 
 
 def test_missing_and_garbled_waveforms_fail(tmp_path):
