@@ -264,24 +264,6 @@ its devices by their model name (PSP reports no node voltages after an .ac or .n
   constants at fast_hot, and the last two periods are analysed.
 
 ## Level shift and reference at mid-supply (block bench benches/level_shift.sp)
-- A level shift whose follower had its bulk on vss tracked out with a gain of 0.89: 35 to 40 mV
-  of error over out = vref +- 0.3 V at every corner, against 10 mV. Cause: body effect, with the
-  source moving 0.6 V. Fix: the follower sits in an isolated p-well (isolbox) tied to its source;
-  what is left is the follower's DIBL, 5 mV at either end of the swing, and the sink's loss of
-  current at the slow_cold trough, 2 mV more there (7.1 mV in all).
-- With the isolbox ring on vdd, a deck with ground on vss at fast_hot converged on a false point
-  (fb 0.92 V below vss, 1.3 mA from vdd), and the vdd ramp from zero failed in 6 to 10 of 30
-  mismatch samples a corner (false point at zero supply, then "timestep too small"). Cause: the
-  kit's p-well-to-ring diode has a breakdown branch (bv 9.7 V, nbv 0.1) behind an internal series
-  node, and Newton reached it from a first guess that forward-biased the well. Fix: ring and
-  buried layer on the follower's source, so that this diode has no voltage across it.
-- With the ring on the source, 18 of 90 mismatch ramps still stopped with "timestep too small"
-  in the buried-layer-to-substrate diode, 0.2 to 0.4 ms into the ramp while fb sat 30 to 40 mV
-  above vss. Fix: gear integration in the block bench, as in the channel's start-up bench.
-- A sink made of a local weak-inversion mirror (for more headroom at the trough) made tracking
-  worse, 10.4 mV at slow_cold, and drew up to 80 nA at fast_hot. Cause: DIBL of its single long
-  output device. Fix: the sink stays four vbn-gated devices in series (1/40 of a unit, 11 to 12 nA),
-  which keep 88 % of their current at the 70 mV trough.
 - The reference with a second replica diode of the follower's density (2.5 um) and a vbn-unit sink
   put vref 42 to 60 mV under vdd/2. Cause: the follower's body effect at vsb = vref. Narrower
   replicas (0.75 um) with the vbn sink left vref from 13 mV under vdd/2 at slow_cold to 13 mV over
@@ -290,3 +272,37 @@ its devices by their model name (PSP reports no node voltages after an .ac or .n
   follower's length and 2.3 times its density, and a sink that copies the lower replica, so that
   both densities follow the divider: vref within 10 mV of vdd/2 at the three corners and ten
   crossings.
+- A sink made of a local weak-inversion mirror (for more headroom at the trough) tracked the
+  output worse, 10.4 mV at slow_cold, and drew up to 80 nA at fast_hot. Cause: DIBL of its single
+  long output device. Fix: the sink stays four vbn-gated devices in series (1/40 of a unit, 11 to
+  12 nA), which keep 88 % of their current at the 70 mV trough.
+- The follower in an isolated p-well (isolbox) tied to its source tracked the output within
+  5 mV, but in the channel the operating point at fast_hot failed: the transient fallback stopped
+  with "timestep too small" and every node went to NaN. With the ring on vdd instead, a deck with
+  ground on vss converged on a false point (fb 0.92 V below vss). Cause: the kit's diodes of the
+  isolation box (the buried layer to the substrate, with a 1 nA knee and 0.5 MOhm in series).
+  Fix: the follower's bulk on vss. Body effect takes its gain to 0.89 (35 to 40 mV from a unit
+  gain over a 0.6 V swing, almost all of it linear) and the shift to 0.11 to 0.22 V, which puts
+  vcm inside the OTA's input window at every corner.
+
+## The pseudo-resistor rectified the output swing
+With the output centred, a 3 mV input puts a 0.27 V, 10 Hz swing across gn's pseudo-resistor
+(fb against gn). With both wells on b (fb), the settled output level at slow_cold rose 208 mV above
+vref and THD reached 6.7 % (linear bench, vref 0.544 V); no vref kept both the start from the DC
+point clear of the overload detector and the settled crest under the OTA's limit.
+- Cause: the wells on b make the pair's I-V uneven. When fb falls below gn, the p+ junction of the
+  device on gn and the source junction of the other conduct into the well, and the pair passes far
+  more current in that direction; the mean current over a period is zero only with fb's DC well
+  above gn's.
+- Both wells on the middle node m make the I-V odd (rise about 1 mV at tt), but put the well's
+  junction to the substrate on a TOhm node. The kit has no model for a plain well's junction; with
+  its isolation-box substrate diode of the same outline as a stand-in (about 0.4 pA at 70 C), the
+  high-pass corner at fast_hot went to 1.02 Hz and gp and gn moved 50 mV. Not kept.
+- A well driven to the mean of vcm and fb through two 1 pF capacitors, held at DC by a small
+  pseudo-resistor, put gn's own p+ junction under a swinging well: that junction rectifies, and
+  at tt the scan found a constant current of 0.1 fA out of gn that no offset of the pair could
+  balance over +-0.3 V. Not kept.
+- Fix: each device's well at its own outer end, with the well of the device on gn (or gp) tied
+  to vcm, the low-impedance node at gn's potential. The pair is then symmetric about m, no
+  junction on gn sees the swing, and every well sits on a low-impedance node. Settled rise -5.7 mV
+  at tt and +5.6 mV at slow_cold, THD 0.085 % and 0.062 % (linear bench, OTA extracted).
