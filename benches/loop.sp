@@ -21,7 +21,7 @@ xcaps inp inn gp gn fb vref coupling_caps
 xprp gp vref pseudo_res
 xprn gn fb pseudo_res
 xota vdd vss gp gn out vbp vcn vcp vbn trfc_ota
-xrestore vdd vss vbn vref fb gp gn fast_restore
+xrestore vdd vss vbn vref fb fb gp gn fast_restore
 xcwp gp vss cparasitic c=200f
 xcwn gn vss cparasitic c=200f
 vprobe out fb dc 0 ac {vinj}

@@ -22,7 +22,7 @@ eref vcopy 0 vref 0 1
 vopenout openout vcopy dc 0
 vopengp opengp vcopy dc 0
 vopengn opengn vcopy dc 0
-xopen vdd 0 vbn vcopy openout opengp opengn fast_restore
+xopen vdd 0 vbn vcopy openout openout opengp opengn fast_restore
 
 .control
 * device roles from ota_devices.py, which finds them in the netlist in use

@@ -11,23 +11,33 @@ xbias ibias vss bias_source
 xcbias vdd vss ibias vbp vcn vcp vbn cascode_bias
 xcref vdd vss vbn vref ref_follower
 
+* LEVELS OF THE LEVEL-SHIFTED CHANNEL
+* Out rests at vmid, the channel's vref near mid-supply. The OTA inputs and the switch wells
+* sit at vcm, the reference's copy less 60 mV: 0.30, 0.39 and 0.48 V above vss at slow_cold,
+* tt and fast_hot, the level shift's expected vcm. fb is out less the same shift, floored at
+* vss as a source follower's output is, through 3 MOhm, the follower's output resistance at 10 nA.
+eref vcopy vss vref vss 1
+vmid vmid vss {vdd/2}
+vcm shutvcm vcopy dc -60m
+
 * ONE RESTORE PULSE FROM AN OVERLOAD
-* Out rests at vref and falls to 20 mV above vss from 0.4 to 0.41 s, under the low overload
+* Out rests at vmid and falls to 20 mV above vss from 0.4 to 0.41 s, under the low overload
 * threshold, so the detector starts one restore, which then runs out on its timer. The first
 * 0.4 s let a power-on restore run out where the block's operating point is not the released
 * one (fast_hot, where ngspice falls back to a transient operating point); the last closing
-* and opening of the switches are the overload's pulse. During the pulse S1 has its source at vref
+* and opening of the switches are the overload's pulse. During the pulse S1 has its source at vcm
 * and 1 mV across it, as it has at the end of a pulse (its worst bias, design review R3), and
-* gn sits at out, so that S2 carries nothing. The out source is a bench element; the block
+* gn sits at fb, so that S2 carries nothing. The out and fb sources are bench elements; the block
 * itself has none.
-eref vcopy vss vref vss 1
-bout shutout vss v = (time > 0.4) && (time < 0.41) ? 20m : v(vcopy, vss)
-vgp shutgp vcopy dc -1m
-vgn shutgn shutout dc 0
+bout shutout vss v = (time > 0.4) && (time < 0.41) ? 20m : v(vmid, vss)
+bfb fbideal vss v = max(v(shutout, vss) - v(vmid, shutvcm), 0)
+rfb fbideal shutfb 3meg
+vgp shutgp shutvcm dc -1m
+vgn shutgn shutfb dc 0
 * The block has a supply source of its own, so that its current reads apart from the bias
 * network's and the reference's.
 vddr vddr vss {vdd}
-xshut vddr vss vbn vcopy shutout shutgp shutgn fast_restore
+xshut vddr vss vbn shutvcm shutout shutfb shutgp shutgn fast_restore
 
 .control
 save v(xshut.switch_gate) v(vss) v(vdd) i(vgp) i(vddr)

@@ -5,7 +5,7 @@ xcaps inp inn gp gn out vref coupling_caps
 xprp gp vref pseudo_res
 xprn gn out pseudo_res
 xota vdd vss gp gn out vbp vcn vcp vbn trfc_ota
-xrestore vdd vss vbn vref out gp gn fast_restore
+xrestore vdd vss vbn vref out out gp gn fast_restore
 
 * WIRE LOADS
 xcwp gp vss cparasitic c=200f ; route from Cin to the OTA gates, bottom plates of Cin

@@ -1,4 +1,4 @@
-.subckt fast_restore vdd vss vbn vref out gp gn
+.subckt fast_restore vdd vss vbn vcm out fb gp gn
 * BIAS
 xmbias1 pbias vbn pbias_foot vss sg13_lv_nmos w=0.5u l=10u ; 1/40 of a vbn unit, 10 nA
 xmbias2 pbias_foot vbn vss vss sg13_lv_nmos w=0.5u l=10u ; the only gates on vbn: the drain below is quiet
@@ -7,6 +7,9 @@ xmnfeed nbias pbias vdd vdd sg13_lv_pmos w=1u l=1u ; 10 nA into the local NMOS r
 xmnbias nbias nbias vss vss sg13_lv_nmos w=1u l=4u
 xcpbias pbias vdd cap_cmim w=20u l=20u ; 0.6 pF, absorbs kicks from the starved stages
 xcnbias nbias vss cap_cmim w=20u l=20u
+xmleakfeed leak_bias pbias vdd vdd sg13_lv_pmos w=0.3u l=7u ; 0.65 to 1.2 nA over corners
+xmleakref leak_bias leak_bias vss vss sg13_hv_nmos w=3u l=10u ng=6 ; six leak units in parallel; thick oxide, as a thin diode at 1 nA drops 4 mV at fast_hot and leaves saturation
+xcleakbias leak_bias vss cap_cmim w=14u l=14u ; 0.3 pF
 
 * LOW-SIDE OVERLOAD DETECTOR
 * Common gate on a copy of out shifted up by a follower: the pair outruns its 1 nA load once
@@ -65,7 +68,7 @@ xmclearonset timer onset_kick timer_clear vss sg13_hv_nmos w=0.3u l=2u ; thick o
 xmclearagain timer release_kick timer_again vss sg13_hv_nmos w=0.3u l=2u
 xmclearstill timer_again overload timer_clear vss sg13_hv_nmos w=0.3u l=2u
 xmclearsupply timer supply_low timer_clear vss sg13_hv_nmos w=0.3u l=2u
-xmclear timer_clear nbias vss vss sg13_lv_nmos w=1u l=4u ; 10 nA, clears the timer in 0.4 ms
+xmclear timer_clear nbias vss vss sg13_lv_nmos w=1u l=4u ; 10 nA, clears the timer in 0.8 ms
 xmhold timer request timer_hold vdd sg13_hv_pmos w=0.3u l=1u ; 1 nA holds a run-out timer at vdd
 xmholdl timer_hold pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 
@@ -73,6 +76,11 @@ xmholdl timer_hold pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 * The overload clears the timer only through 2 pF coupling capacitors, on its onset and, while
 * it lasts, again on each release. A DC path from out into the timer closes a loop through the
 * switches and the OTA that stalls the operating point of the 1e16 Ohm samples at slow_cold.
+* Each kick node follows its rail-to-rail edge through 2 pF against a leak of 1/50 of the
+* current that the edge drives through the capacitor: 24 pA against 1.2 nA at tt. Both come from
+* pbias through lv PMOS, then the leak through thick NMOS units of one size, so the ratio holds
+* at any skew of NMOS against PMOS and the kick reaches 99 % of vdd. The kick ends when request
+* rises, once the timer is cleared, so no leak sets how long the clear lasts.
 xmovpl overload_none_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 xmovp1 overload_none low_overload overload_none_mid overload_none_up sg13_lv_pmos w=0.3u l=1u
 xmovp2 overload_none_mid high_overload overload_none_up overload_none_up sg13_lv_pmos w=0.3u l=1u
@@ -88,25 +96,34 @@ xmovinl1 overload_down nbias overload_foot vss sg13_lv_nmos w=0.3u l=7u
 xmovinl2 overload_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xcoverload overload vss cap_cmim w=26u l=26u
 xconset overload onset_kick cap_cmim w=36.5u l=36.5u ; 2 pF
-xmonsetleak1 onset_kick nbias onset_leak_1 vss sg13_lv_nmos w=0.15u l=10u ; six in series, 0.1 nA: a kick of some ms
-xmonsetleak2 onset_leak_1 nbias onset_leak_2 vss sg13_lv_nmos w=0.15u l=10u
-xmonsetleak3 onset_leak_2 nbias onset_leak_3 vss sg13_lv_nmos w=0.15u l=10u
-xmonsetleak4 onset_leak_3 nbias onset_leak_4 vss sg13_lv_nmos w=0.15u l=10u
-xmonsetleak5 onset_leak_4 nbias onset_leak_5 vss sg13_lv_nmos w=0.15u l=10u
-xmonsetleak6 onset_leak_5 nbias vss vss sg13_lv_nmos w=0.15u l=10u
-xmrelip release_edge request release_up vdd sg13_lv_pmos w=0.3u l=1u
+xmonsetleak1 onset_kick leak_bias onset_leak_1 vss sg13_hv_nmos w=0.5u l=10u ; six units in series, 1/36 of xmleakfeed: 18 to 34 pA
+xmonsetleak2 onset_leak_1 leak_bias onset_leak_2 vss sg13_hv_nmos w=0.5u l=10u
+xmonsetleak3 onset_leak_2 leak_bias onset_leak_3 vss sg13_hv_nmos w=0.5u l=10u
+xmonsetleak4 onset_leak_3 leak_bias onset_leak_4 vss sg13_hv_nmos w=0.5u l=10u
+xmonsetleak5 onset_leak_4 leak_bias onset_leak_5 vss sg13_hv_nmos w=0.5u l=10u
+xmonsetleak6 onset_leak_5 leak_bias vss vss sg13_hv_nmos w=0.5u l=10u
+xmonsetreset onset_kick request onset_reset vss sg13_hv_nmos w=0.3u l=1u ; thick oxide: off against the leak at fast_hot
+xmonsetresetl1 onset_reset nbias onset_reset_foot vss sg13_lv_nmos w=0.3u l=7u ; 1 nA empties a kick in 2 ms
+xmonsetresetl2 onset_reset_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
+* The release edge follows late, not request, so that the kick's reset on request is off
+* before the edge comes.
+xmrelip release_edge late release_up vdd sg13_lv_pmos w=0.3u l=1u
 xmrelipl release_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
-xmrelin release_edge request release_down vss sg13_hv_nmos w=0.3u l=1u
+xmrelin release_edge late release_down vss sg13_hv_nmos w=0.3u l=1u
 xmrelinl1 release_down nbias release_foot vss sg13_lv_nmos w=0.3u l=7u
 xmrelinl2 release_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xcreleaseedge release_edge vss cap_cmim w=26u l=26u
 xcrelease release_edge release_kick cap_cmim w=36.5u l=36.5u
-xmrelleak1 release_kick nbias release_leak_1 vss sg13_lv_nmos w=0.15u l=10u
-xmrelleak2 release_leak_1 nbias release_leak_2 vss sg13_lv_nmos w=0.15u l=10u
-xmrelleak3 release_leak_2 nbias release_leak_3 vss sg13_lv_nmos w=0.15u l=10u
-xmrelleak4 release_leak_3 nbias release_leak_4 vss sg13_lv_nmos w=0.15u l=10u
-xmrelleak5 release_leak_4 nbias release_leak_5 vss sg13_lv_nmos w=0.15u l=10u
-xmrelleak6 release_leak_5 nbias vss vss sg13_lv_nmos w=0.15u l=10u
+xmrelleak1 release_kick leak_bias release_leak_1 vss sg13_hv_nmos w=0.5u l=10u
+xmrelleak2 release_leak_1 leak_bias release_leak_2 vss sg13_hv_nmos w=0.5u l=10u
+xmrelleak3 release_leak_2 leak_bias release_leak_3 vss sg13_hv_nmos w=0.5u l=10u
+xmrelleak4 release_leak_3 leak_bias release_leak_4 vss sg13_hv_nmos w=0.5u l=10u
+xmrelleak5 release_leak_4 leak_bias release_leak_5 vss sg13_hv_nmos w=0.5u l=10u
+xmrelleak6 release_leak_5 leak_bias vss vss sg13_hv_nmos w=0.5u l=10u
+* A reset sink of its own, since a shared one passed the onset kick into release_kick.
+xmrelreset release_kick request release_reset vss sg13_hv_nmos w=0.3u l=1u
+xmrelresetl1 release_reset nbias release_reset_foot vss sg13_lv_nmos w=0.3u l=7u
+xmrelresetl2 release_reset_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 
 * SEQUENCER
 * Every stage is starved to about 1 nA into 1 pF, so that no node slews faster than about
@@ -150,14 +167,14 @@ xclate late vss cap_cmim w=26u l=26u
 * follower loop that S2 closes has 6 deg of phase margin near 1 MOhm and 57 deg at 40 MOhm, and
 * the gate on vss would give 0.9 MOhm at tt. At slow_cold the replica's gate rests near vss and
 * the switch is 153 MOhm, 4.6 ms with Cin against a 309 ms pulse.
-xmonref switch_on switch_on vref vref sg13_hv_pmos w=40u l=0.4u ng=10 ; five xms1, so that xms1 passes 1/5 of the sink current
+xmonref switch_on switch_on vcm vcm sg13_hv_pmos w=40u l=0.4u ng=10 ; five xms1, so that xms1 passes 1/5 of the sink current
 xmonsink1 switch_on nbias switch_on_foot vss sg13_lv_nmos w=0.15u l=10u ; 1.4 nA at tt, 3.3 nA at fast_hot
 xmonsink2 switch_on_foot nbias vss vss sg13_lv_nmos w=0.15u l=10u
 xcon switch_on vss cap_cmim w=58u l=58u ; 5 pF takes the gate charge of the switches
 
 * SWITCH DRIVERS
 * The switches close in the order S1 and S2a, then the clamp opens, then S2b closes,
-* and open in the reverse order, so that out never drives vref and the follower never
+* and open in the reverse order, so that fb never drives vcm and the follower never
 * closes through a weak S2a.
 xmgatepl switch_gate_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 xmgatep1 switch_gate request switch_gate_mid switch_gate_up sg13_lv_pmos w=0.3u l=1u
@@ -185,11 +202,11 @@ xcbridge bridge vss cap_cmim w=26u l=26u
 * SWITCHES
 * No n+ diffusion touches gp or gn: a junction to the substrate there leaks 24 aA at ss, 0 C,
 * 0.24 V against a 1e16 Ohm pseudo-resistor. Each PMOS sits in a well at the potential of
-* its node, so the junction on gp or gn sees no bias. S2a's well is on vref, where the open
+* its node, so the junction on gp or gn sees no bias. S2a's well is on vcm, where the open
 * switch's middle node sits through the clamp: on middle, a well that only off devices define
 * while Newton iterates, the operating point of 6 of 30 fast_hot mismatch samples was not found.
-xms1 gp switch_gate vref vref sg13_hv_pmos w=8u l=0.4u ng=2 ; S1, drain on gp shares one diffusion
-xms2a gn switch_gate middle vref sg13_hv_pmos w=8u l=0.4u ng=2 ; S2a, twin of S1 so that their charges cancel at out
-xms2b middle bridge out vss sg13_hv_nmos w=0.3u l=0.45u ; S2b, MOhm beside S2a, minimum charge
-xms2c middle clamp vref vss sg13_hv_nmos w=0.3u l=0.45u ; clamp holds middle at vref while open
+xms1 gp switch_gate vcm vcm sg13_hv_pmos w=8u l=0.4u ng=2 ; S1, drain on gp shares one diffusion
+xms2a gn switch_gate middle vcm sg13_hv_pmos w=8u l=0.4u ng=2 ; S2a, twin of S1 so that their charges cancel at out
+xms2b middle bridge fb vss sg13_hv_nmos w=0.3u l=0.45u ; S2b, MOhm beside S2a, minimum charge
+xms2c middle clamp vcm vss sg13_hv_nmos w=0.3u l=0.45u ; clamp holds middle at vcm while open
 .ends

@@ -183,7 +183,7 @@ def pseudo_res_deck(environment, vref):
 def restore_deck(environment, vref):
     return (f"Ascivo model: open restore switches at vref\n{header(environment)}{SUPPLY}"
             f"vout out vss {vref}\nvgp gp vss dc {vref} ac 1\nvgn gn vss dc {vref}\n"
-            f"xrestore vdd vss vbn vref out gp gn fast_restore\n"
+            f"xrestore vdd vss vbn vref out out gp gn fast_restore\n"
             ".control\nop\nlet supply = v(vdd)\nlet released = (v(xrestore.switch_gate) gt 0.9 * supply) and (v(xrestore.bridge) lt 0.1 * supply)\n"
             "echo \"released = $&released\"\n"
             "ac lin 1 10 10\nlet c_gp = -imag(i(vgp)) / (2 * pi * 10)\necho \"c_gp = $&c_gp\"\n"
