@@ -52,7 +52,7 @@ xmsupplyload supply_low pbias vdd vdd sg13_lv_pmos w=0.3u l=7u ; 1 nA
 xcsupplylow supply_low vss cap_cmim w=26u l=26u
 
 * TIMER
-* About 20 pA into 7.6 pF: the restore lasts 40 to 310 ms over corners after an overload
+* About 20 pA into 7.6 pF: the restore lasts 37 to 305 ms over corners after an overload
 * sets in and after the supply detector lets go. At slow_cold the falling electrode step needs
 * 250 ms of it, because S1 slews gp back up on 0.1 nA.
 xmtimer1 vdd pbias timer_1 vdd sg13_lv_pmos w=0.15u l=10u ; eight in series, 1/530 of xmpbias
@@ -68,7 +68,7 @@ xmclearonset timer onset_kick timer_clear vss sg13_hv_nmos w=0.3u l=2u ; thick o
 xmclearagain timer release_kick timer_again vss sg13_hv_nmos w=0.3u l=2u
 xmclearstill timer_again overload timer_clear vss sg13_hv_nmos w=0.3u l=2u
 xmclearsupply timer supply_low timer_clear vss sg13_hv_nmos w=0.3u l=2u
-xmclear timer_clear nbias vss vss sg13_lv_nmos w=1u l=4u ; 10 nA, clears the timer in 0.8 ms
+xmclear timer_clear nbias vss vss sg13_lv_nmos w=1u l=4u ; 10 nA, clears the timer in 0.4 ms
 xmhold timer request timer_hold vdd sg13_hv_pmos w=0.3u l=1u ; 1 nA holds a run-out timer at vdd
 xmholdl timer_hold pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 
@@ -103,10 +103,11 @@ xmonsetleak4 onset_leak_3 leak_bias onset_leak_4 vss sg13_hv_nmos w=0.5u l=10u
 xmonsetleak5 onset_leak_4 leak_bias onset_leak_5 vss sg13_hv_nmos w=0.5u l=10u
 xmonsetleak6 onset_leak_5 leak_bias vss vss sg13_hv_nmos w=0.5u l=10u
 xmonsetreset onset_kick request onset_reset vss sg13_hv_nmos w=0.3u l=1u ; thick oxide: off against the leak at fast_hot
-xmonsetresetl1 onset_reset nbias onset_reset_foot vss sg13_lv_nmos w=0.3u l=7u ; 1 nA empties a kick in 2 ms
+xmonsetresetl1 onset_reset nbias onset_reset_foot vss sg13_lv_nmos w=0.3u l=7u ; 1.4 to 3.7 nA empties a kick in 1 to 2 ms
 xmonsetresetl2 onset_reset_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 * The release edge follows late, not request, so that the kick's reset on request is off
-* before the edge comes.
+* before the edge comes. Once kicked, release_kick stays above 0.5 V for about 35 to 60 ms on
+* its leak, and an overload in that time clears the timer.
 xmrelip release_edge late release_up vdd sg13_lv_pmos w=0.3u l=1u
 xmrelipl release_up pbias vdd vdd sg13_lv_pmos w=0.3u l=3u
 xmrelin release_edge late release_down vss sg13_hv_nmos w=0.3u l=1u
@@ -163,10 +164,10 @@ xclate late vss cap_cmim w=26u l=26u
 
 * ON LEVEL OF THE PMOS SWITCHES
 * A replica of the switch sets the closed gate, so that the closed switch is UT over a fixed
-* current: 83 MOhm at tt, 41 MOhm at fast_hot (switch bench, source at vref, 1 mV across). The
+* current: 83 MOhm at tt, 42 MOhm at fast_hot (switch bench, source at vcm, 1 mV across). The
 * follower loop that S2 closes has 6 deg of phase margin near 1 MOhm and 57 deg at 40 MOhm, and
-* the gate on vss would give 0.9 MOhm at tt. At slow_cold the replica's gate rests near vss and
-* the switch is 153 MOhm, 4.6 ms with Cin against a 309 ms pulse.
+* the gate on vss would give 0.9 MOhm at tt. At slow_cold, vcm at 0.30 V, the replica's gate rests
+* near vss and the switch is 158 MOhm, 4.8 ms with Cin against a 305 ms pulse.
 xmonref switch_on switch_on vcm vcm sg13_hv_pmos w=40u l=0.4u ng=10 ; five xms1, so that xms1 passes 1/5 of the sink current
 xmonsink1 switch_on nbias switch_on_foot vss sg13_lv_nmos w=0.15u l=10u ; 1.4 nA at tt, 3.3 nA at fast_hot
 xmonsink2 switch_on_foot nbias vss vss sg13_lv_nmos w=0.15u l=10u

@@ -17,7 +17,7 @@ second at every corner.
                                     +--[pseudo_res]--------------------- +
                                     +--||Cf 300f------------------------ +
  1 uA --[100M||1p]-- ibias -> cascode_bias -> vbp vcn vcp vbn -> trfc_ota; vbn -> ref_follower -> vref
- fast_restore (vbn, vref, out): S1 gp-vref and S2 gn-out, closed at power-up and on an overload of out
+ fast_restore (vbn, vcm = vref, out, fb = out): S1 gp-vcm and S2 gn-fb, closed at power-up and on an overload of out
 ```
 
 ## Results

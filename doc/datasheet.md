@@ -31,7 +31,7 @@ cascode mirror (M5 to M10) folds to the single-ended output.
 | pseudo-resistor | ip/pseudo_res.spice | a b | 0 |
 | reference | ip/ref_follower.spice | vdd vss vbn vref | 0.5 uA |
 | coupling capacitors | ip/coupling_caps.spice (generated) | inp inn gp gn out vref | 0 |
-| fast restore | ip/fast_restore.spice | vdd vss vbn vref out gp gn | 0.057 uA |
+| fast restore | ip/fast_restore.spice | vdd vss vbn vcm out fb gp gn | 0.057 uA |
 | channel | ip/ecg_channel.spice | vdd vss inp inn out ibias | 8.27 uA in all |
 
 The bias input takes 1 uA drawn out of ibias. The output is meant for a sampling stage of about
@@ -96,15 +96,18 @@ the first four cycles from the settled operating point.
 
 ## Fast restore
 
-S1 joins gp to vref and S2 joins gn to out, each across its pseudo-resistor. A supply detector
-and a timer (about 20 pA into 7.6 pF) hold both closed for 43 to 310 ms after vdd passes the
-detector's threshold (0.70 V at tt, 0.89 V at slow_cold), and an overload detector on out
-(85 to 125 mV above vss, 65 to 70 mV under vdd) starts a pulse of 38 to 309 ms. A
-four-stage sequencer closes S1 and S2a first, then opens the clamp that holds S2's middle node at
-vref, then closes S2b, and opens them in the reverse order. The closed gate comes from a replica
-of the switch that carries a fixed current, so R_on stays in tens of MOhm, where the follower
-that S2 closes around the OTA keeps its phase margin. Both switches are thick-oxide PMOS in
-wells on vref, so no junction on gp or gn sees a bias.
+S1 joins gp to vcm and S2 joins gn to fb, each across its pseudo-resistor; this channel wires vcm to
+vref and fb to out, and a level-shifted channel will give them vref and out less a follower's drop.
+A supply detector and a timer (about 20 pA into 7.6 pF) hold both closed for 43 to 310 ms after vdd
+passes the detector's threshold (0.70 V at tt, 0.89 V at slow_cold), and an overload detector on out
+(85 to 125 mV above vss, 65 to 70 mV under vdd) starts a pulse of 37 to 305 ms. The overload reaches
+the timer only through 2 pF kick capacitors, whose leak is 1/50 of the edge's current from the same
+PMOS reference, so a restore starts at every process skew (sf and fs included); each kick lasts
+until the timer is cleared. A four-stage sequencer closes S1 and S2a first, then opens the clamp
+that holds S2's middle node at vcm, then closes S2b, and opens them in the reverse order. The closed
+gate comes from a replica of the switch that carries a fixed current, so R_on stays in tens of MOhm,
+where the follower that S2 closes around the OTA keeps its phase margin. Both switches are
+thick-oxide PMOS in wells on vcm, so no junction on gp or gn sees a bias.
 
 ## Changes from the published circuit
 

@@ -226,6 +226,34 @@ capacitors, the DC point is always the released one, and the bench printed no fi
   restore, and S1's current with 1 mV across it during that pulse gives R_on. It prints the
   pulse length and R_on x Cin in percent of it (row switch_settle).
 
+## Fast restore: no restore from an overload at fs, 1.08 V, 0 C
+At process fs, 1.08 V, 0 C with passives wcs (crossing fs_cold_low) the switch bench gave no
+restore pulse: the onset kick peaked at 0.61 V of 1.08 V for about 2 ms, the timer fell only to
+0.76 V, and request never rose.
+- Cause: the kick was the overload edge through 2 pF against a stack of six thin NMOS of
+  0.15/10 um on nbias. That stack passes 0.50 nA at tt and 0.84 nA at fs_cold_low (0.3 V
+  across, not the 0.1 nA its W/L gives), against 1.25 nA that the edge's PMOS pull-up drives
+  through the capacitor. The kick's height and length both rested on that NMOS-to-PMOS ratio,
+  2.2 at fs_cold_low.
+- Fix: each kick leaks through six thick-NMOS units in series, mirrored from six such units in
+  parallel fed from pbias (1/36 of 0.65 to 1.2 nA, 18 to 34 pA), so edge and leak are PMOS
+  currents from one reference and the ratio stays near 50 at every corner; the kick reaches
+  99 % of vdd. The kick no longer times the clear: a 1 nA sink gated by request empties it
+  once the timer is cleared. Pulses after the overload: 86 to 305 ms at tt, slow_cold,
+  fast_hot and the four sf and fs crossings.
+
+## Fast restore: a shared kick reset fed the onset kick into release_kick
+The first reset gave both kick nodes one 1 nA sink through two thick NMOS gated by request.
+When request rose with onset_kick high, the shared node rose and lifted release_kick to 0.18 V.
+- Fix: a reset sink for each kick node.
+
+## Fast restore: a thin NMOS leak mirror at fast_hot
+A leak of six lv NMOS of 0.15/10 um mirrored from an lv diode of 1/4 um at 0.85 nA passed 39 pA
+at tt and 254 pA at fast_hot, where 10 pA was meant. An lv diode of 0.5/10 um at 100 pA sits at
+4 mV of gate voltage at fast_hot, so its drain is out of saturation and the mirror ratio fails.
+- Fix: thick-oxide units (diode at 0.33 to 0.51 V), which copy 1/36 within 2 % at every corner
+  and from 0.1 to 1 V across the leak.
+
 ## Model: the gain came out 0.06 dB high
 The first model put the midband gain at 39.945 dB against the transistors' 39.885 dB at tt, with
 the open-loop gain right (86.05 dB in the model, 85.9 dB in an open-loop run of the OTA block).
