@@ -52,7 +52,7 @@ xmsupplyload supply_low pbias vdd vdd sg13_lv_pmos w=0.3u l=7u ; 1 nA
 xcsupplylow supply_low vss cap_cmim w=26u l=26u
 
 * TIMER
-* About 20 pA into 7.6 pF: the restore lasts 37 to 305 ms over corners after an overload
+* About 20 pA into 7.6 pF: the restore lasts 38 to 305 ms over corners after an overload
 * sets in and after the supply detector lets go. At slow_cold the falling electrode step needs
 * 250 ms of it, because S1 slews gp back up on 0.1 nA.
 xmtimer1 vdd pbias timer_1 vdd sg13_lv_pmos w=0.15u l=10u ; eight in series, 1/530 of xmpbias
@@ -164,14 +164,21 @@ xclate late vss cap_cmim w=26u l=26u
 
 * ON LEVEL OF THE PMOS SWITCHES
 * A replica of the switch sets the closed gate, so that the closed switch is UT over a fixed
-* current: 83 MOhm at tt, 42 MOhm at fast_hot (switch bench, source at vcm, 1 mV across). The
+* current: 79 MOhm at tt, 40 MOhm at fast_hot (switch bench, source at vcm, 1 mV across). The
 * follower loop that S2 closes has 6 deg of phase margin near 1 MOhm and 57 deg at 40 MOhm, and
 * the gate on vss would give 0.9 MOhm at tt. At slow_cold, vcm at 0.30 V, the replica's gate rests
-* near vss and the switch is 158 MOhm, 4.8 ms with Cin against a 305 ms pulse.
+* near vss and the switch is 159 MOhm, 4.8 ms with Cin against a 305 ms pulse.
 xmonref switch_on switch_on vcm vcm sg13_hv_pmos w=40u l=0.4u ng=10 ; five xms1, so that xms1 passes 1/5 of the sink current
 xmonsink1 switch_on nbias switch_on_foot vss sg13_lv_nmos w=0.15u l=10u ; 1.4 nA at tt, 3.3 nA at fast_hot
 xmonsink2 switch_on_foot nbias vss vss sg13_lv_nmos w=0.15u l=10u
 xcon switch_on vss cap_cmim w=58u l=58u ; 5 pF takes the gate charge of the switches
+* The replica draws 1.4 to 3.3 nA from vcm, a 10 nA follower's output, which moved vcm 4 mV at tt
+* and 10 mV at fast_hot against fb's matched follower, and out as far from vref. A twin draws the
+* same from fb.
+xmfbref fb_replica fb_replica fb fb sg13_hv_pmos w=40u l=0.4u ng=10 ; twin of xmonref
+xmfbsink1 fb_replica nbias fb_replica_foot vss sg13_lv_nmos w=0.15u l=10u ; twin of xmonsink1
+xmfbsink2 fb_replica_foot nbias vss vss sg13_lv_nmos w=0.15u l=10u
+xcfbreplica fb_replica vss cap_cmim w=26u l=26u ; 1 pF, so that fb_replica slews like the stages
 
 * SWITCH DRIVERS
 * The switches close in the order S1 and S2a, then the clamp opens, then S2b closes,
