@@ -254,6 +254,15 @@ at tt and 254 pA at fast_hot, where 10 pA was meant. An lv diode of 0.5/10 um at
 - Fix: thick-oxide units (diode at 0.33 to 0.51 V), which copy 1/36 within 2 % at every corner
   and from 0.1 to 1 V across the leak.
 
+## Fast restore: the on-level replica loaded vcm alone
+In a trial channel with the level shift (vcm and fb from 10 nA NMOS followers on vref and out,
+vref at vdd/2) the restored output sat 4.4 mV below vref at tt and 10.4 mV below at fast_hot,
+half of the recovery row's 20 mV window.
+- Cause: the replica xmonref draws its 1.4 to 3.3 nA from vcm, so the vcm follower ran at 13.3 nA
+  against fb's 10 nA at fast_hot, and the two level shifts differed by 10 mV.
+- Fix: a twin of the replica and its sink on fb (xmfbref). The same trial puts out within 0.15 mV
+  of vref.
+
 ## Model: the gain came out 0.06 dB high
 The first model put the midband gain at 39.945 dB against the transistors' 39.885 dB at tt, with
 the open-loop gain right (86.05 dB in the model, 85.9 dB in an open-loop run of the OTA block).

@@ -30,6 +30,29 @@ noise stretch row (3 uVrms, typical only) is not judged at the crossings. The sh
 pulse, 20 ms at ff_cold_high, is 23 times the closed switch's R_on x Cin there. No block stopped
 working and no row was missed, so no crossing is kept as a row.
 
+## Fast restore at the skewed-process crossings
+
+crossings/ascivo.toml also holds sf_cold_low and fs_cold_low (sf or fs, 1.08 V, 0 C, passives
+wcs) and sf_hot_high and fs_hot_high (sf or fs, 1.32 V, 70 C, passives bcs), where NMOS and PMOS
+part. `make crossings` does not run them yet. Switch bench, one run a corner,
+`signoff sim CONFIG switch --corner CORNER --samples 0` with crossings/ascivo.toml for the four
+crossings and signoff/ascivo.toml for the three corners, block schematic, 2026-12-26:
+
+| corner | pulse (ms) | R_on (MOhm) | R_on x Cin / pulse (%) | block supply (uA) |
+|---|---|---|---|---|
+| tt | 131.8 | 78.5 | 1.79 | 0.0574 |
+| slow_cold | 305.3 | 159.2 | 1.56 | 0.0476 |
+| fast_hot | 37.9 | 40.0 | 3.17 | 0.0671 |
+| sf_cold_low | 95.8 | 80.7 | 2.53 | 0.0550 |
+| fs_cold_low | 168.3 | 101.0 | 1.80 | 0.0608 |
+| sf_hot_high | 85.4 | 104.5 | 3.67 | 0.0540 |
+| fs_hot_high | 115.1 | 62.6 | 1.63 | 0.0607 |
+
+Before the timer clear was redrawn, fs_cold_low gave no pulse (doc/failures.md). Recovery at
+fs_cold_low (`signoff sim crossings/ascivo.toml recovery --corner fs_cold_low --samples 0`, OTA
+extracted): one restore of 168 ms for each step sign, output back within 20 mV of vref after
+0.031 s, release step 0.33 mV.
+
 ## Channel model against the transistors
 
 `signoff sim signoff/ascivo.toml model ac --corner tt,slow_cold,fast_hot -j 4` on 2026-12-25.
