@@ -8,7 +8,7 @@ xmnbias nbias nbias vss vss sg13_lv_nmos w=1u l=4u
 xcpbias pbias vdd cap_cmim w=20u l=20u ; 0.6 pF, absorbs kicks from the starved stages
 xcnbias nbias vss cap_cmim w=20u l=20u
 xmleakfeed leak_bias pbias vdd vdd sg13_lv_pmos w=0.3u l=7u ; 0.65 to 1.2 nA over corners
-xmleakref leak_bias leak_bias vss vss sg13_hv_nmos w=3u l=10u ng=6 ; six leak units in parallel; thick oxide, as a thin diode at 1 nA drops 4 mV at fast_hot and leaves saturation
+xmleakref leak_bias leak_bias vss vss sg13_hv_nmos w=3u l=10u ng=6 ; six leak units in parallel; thick oxide: a thin unit at 100 pA sits at 4 mV at fast_hot, out of saturation
 xcleakbias leak_bias vss cap_cmim w=14u l=14u ; 0.3 pF
 
 * LOW-SIDE OVERLOAD DETECTOR
@@ -165,9 +165,10 @@ xclate late vss cap_cmim w=26u l=26u
 * ON LEVEL OF THE PMOS SWITCHES
 * A replica of the switch sets the closed gate, so that the closed switch is UT over a fixed
 * current: 79 MOhm at tt, 40 MOhm at fast_hot (switch bench, source at vcm, 1 mV across). The
-* follower loop that S2 closes has 6 deg of phase margin near 1 MOhm and 57 deg at 40 MOhm, and
-* the gate on vss would give 0.9 MOhm at tt. At slow_cold, vcm at 0.30 V, the replica's gate rests
-* near vss and the switch is 159 MOhm, 4.8 ms with Cin against a 305 ms pulse.
+* follower loop that S2 closes has 6 deg of phase margin near 1 MOhm and 57 deg at 40 MOhm (59 deg
+* at fast_hot with fb from a 10 nA source follower), and the gate on vss would give 0.9 MOhm at tt.
+* At slow_cold, vcm at 0.30 V, the replica's gate rests near vss and the switch is 159 MOhm, 4.8 ms
+* with Cin against a 305 ms pulse.
 xmonref switch_on switch_on vcm vcm sg13_hv_pmos w=40u l=0.4u ng=10 ; five xms1, so that xms1 passes 1/5 of the sink current
 xmonsink1 switch_on nbias switch_on_foot vss sg13_lv_nmos w=0.15u l=10u ; 1.4 nA at tt, 3.3 nA at fast_hot
 xmonsink2 switch_on_foot nbias vss vss sg13_lv_nmos w=0.15u l=10u
