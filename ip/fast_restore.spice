@@ -52,7 +52,7 @@ xmsupplyload supply_low pbias vdd vdd sg13_lv_pmos w=0.3u l=7u ; 1 nA
 xcsupplylow supply_low vss cap_cmim w=26u l=26u
 
 * TIMER
-* About 20 pA into 7.6 pF: the restore lasts 38 to 305 ms over corners after an overload
+* About 20 pA into 7.6 pF: the restore lasts 38 to 306 ms over corners after an overload
 * sets in and after the supply detector lets go. At slow_cold the falling electrode step needs
 * 250 ms of it, because S1 slews gp back up on 0.1 nA.
 xmtimer1 vdd pbias timer_1 vdd sg13_lv_pmos w=0.15u l=10u ; eight in series, 1/530 of xmpbias
@@ -161,14 +161,20 @@ xmd4n late clamp late_down vss sg13_hv_nmos w=0.3u l=1u
 xmd4nl1 late_down nbias late_down_foot vss sg13_lv_nmos w=0.3u l=7u
 xmd4nl2 late_down_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
 xclate late vss cap_cmim w=26u l=26u
+xmd5p late_delayed release_edge late_delayed_up vdd sg13_lv_pmos w=0.3u l=1u
+xmd5pl late_delayed_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
+xmd5n late_delayed release_edge late_delayed_down vss sg13_hv_nmos w=0.3u l=1u
+xmd5nl1 late_delayed_down nbias late_delayed_down_foot vss sg13_lv_nmos w=0.3u l=7u
+xmd5nl2 late_delayed_down_foot nbias vss vss sg13_lv_nmos w=0.3u l=7u
+xclatedelayed late_delayed vss cap_cmim w=26u l=26u
 
 * ON LEVEL OF THE PMOS SWITCHES
 * A replica of the switch sets the closed gate, so that the closed switch is UT over a fixed
-* current: 79 MOhm at tt, 40 MOhm at fast_hot (switch bench, source at vcm, 1 mV across). The
+* current: 79 MOhm at tt, 42 MOhm at fast_hot (switch bench, source at vcm, 1 mV across). The
 * follower loop that S2 closes has 6 deg of phase margin near 1 MOhm and 57 deg at 40 MOhm (59 deg
 * at fast_hot with fb from a 10 nA source follower), and the gate on vss would give 0.9 MOhm at tt.
 * At slow_cold, vcm at 0.30 V, the replica's gate rests near vss and the switch is 159 MOhm, 4.8 ms
-* with Cin against a 305 ms pulse.
+* with Cin against a 306 ms pulse.
 xmonref switch_on switch_on vcm vcm sg13_hv_pmos w=40u l=0.4u ng=10 ; five xms1, so that xms1 passes 1/5 of the sink current
 xmonsink1 switch_on nbias switch_on_foot vss sg13_lv_nmos w=0.15u l=10u ; 1.4 nA at tt, 3.3 nA at fast_hot
 xmonsink2 switch_on_foot nbias vss vss sg13_lv_nmos w=0.15u l=10u
@@ -187,7 +193,12 @@ xcfbreplica fb_replica vss cap_cmim w=26u l=26u ; 1 pF, so that fb_replica slews
 * closes through a weak S2a.
 xmgatepl switch_gate_up pbias vdd vdd sg13_lv_pmos w=0.3u l=7u
 xmgatep1 switch_gate request switch_gate_mid switch_gate_up sg13_lv_pmos w=0.3u l=1u
-xmgatep2 switch_gate_mid late switch_gate_up switch_gate_up sg13_lv_pmos w=0.3u l=1u
+xmgatep2 switch_gate_mid late switch_gate_top switch_gate_up sg13_lv_pmos w=0.3u l=1u
+* The pull-up waits for late_delayed, two stages after late, so that it never drives the falling
+* late chain: that current went into switch_on, cut the replica's draw from vcm by 0.6 nA as S1
+* opened, and left gp 0.2 mV off, a release step of 5.8 mV at fast_hot with vcm from a 10 nA
+* follower.
+xmgatep3 switch_gate_top late_delayed switch_gate_up switch_gate_up sg13_lv_pmos w=0.3u l=1u
 xmgaten1a switch_gate request switch_gate_low1 vss sg13_hv_nmos w=0.3u l=10u ; 20 um in all, so that switch_gate falls slowly
 xmgaten1b switch_gate_low1 request switch_on vss sg13_hv_nmos w=0.3u l=10u
 xmgaten2a switch_gate late switch_gate_low2 vss sg13_hv_nmos w=0.3u l=10u

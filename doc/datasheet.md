@@ -100,7 +100,7 @@ S1 joins gp to vcm and S2 joins gn to fb, each across its pseudo-resistor; this 
 vref and fb to out, and a level-shifted channel will give them vref and out less a follower's drop.
 A supply detector and a timer (about 20 pA into 7.6 pF) hold both closed for 43 to 310 ms after vdd
 passes the detector's threshold (0.70 V at tt, 0.89 V at slow_cold), and an overload detector on out
-(85 to 125 mV above vss, 65 to 70 mV under vdd) starts a pulse of 38 to 305 ms. The overload reaches
+(85 to 125 mV above vss, 65 to 70 mV under vdd) starts a pulse of 38 to 306 ms. The overload reaches
 the timer only through 2 pF kick capacitors, whose leak is 1/50 of the edge's current from the same
 PMOS reference, so a restore starts at every process skew (sf and fs included); each kick lasts
 until the timer is cleared. A four-stage sequencer closes S1 and S2a first, then opens the clamp

@@ -239,7 +239,7 @@ restore pulse: the onset kick peaked at 0.61 V of 1.08 V for about 2 ms, the tim
   parallel fed from pbias (1/36 of 0.65 to 1.2 nA, 18 to 34 pA), so edge and leak are PMOS
   currents from one reference and the ratio stays near 50 at every corner; the kick reaches
   99 % of vdd. The kick no longer times the clear: a 1 nA sink gated by request empties it
-  once the timer is cleared. Pulses after the overload: 86 to 305 ms at tt, slow_cold,
+  once the timer is cleared. Pulses after the overload: 38 to 306 ms at tt, slow_cold,
   fast_hot and the four sf and fs crossings.
 
 ## Fast restore: a shared kick reset fed the onset kick into release_kick
@@ -262,6 +262,16 @@ half of the recovery row's 20 mV window.
   against fb's 10 nA at fast_hot, and the two level shifts differed by 10 mV.
 - Fix: a twin of the replica and its sink on fb (xmfbref). The same trial puts out within 0.15 mV
   of vref.
+
+## Fast restore: the opening switch gate disturbed vcm
+In the same trial at fast_hot, out stepped 5.8 mV as the switches opened (release row: at most
+10 mV), against 0.5 mV in the channel with vcm on vref. With vcm from an ideal source the step
+was 1.1 mV, so the follower's output resistance carried it.
+- Cause: the gate pull-up turned on while the late-gated pull-down chain was still conducting,
+  and the crossover current raised switch_on. The replica then drew 0.6 nA less from vcm, vcm
+  rose 1.5 mV as S1 opened, and gp was left 0.2 mV high.
+- Fix: a third pull-up device gated by late_delayed, two stages after late, so the chain is off
+  before the gate rises. vcm now moves 0.09 mV and the step is 0.7 mV in that trial.
 
 ## Model: the gain came out 0.06 dB high
 The first model put the midband gain at 39.945 dB against the transistors' 39.885 dB at tt, with

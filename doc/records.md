@@ -40,13 +40,13 @@ crossings and signoff/ascivo.toml for the three corners, block schematic, 2026-1
 
 | corner | pulse (ms) | R_on (MOhm) | R_on x Cin / pulse (%) | block supply (uA) |
 |---|---|---|---|---|
-| tt | 131.8 | 78.5 | 1.79 | 0.0574 |
-| slow_cold | 305.3 | 159.2 | 1.56 | 0.0476 |
-| fast_hot | 37.9 | 40.0 | 3.17 | 0.0671 |
-| sf_cold_low | 95.8 | 80.7 | 2.53 | 0.0550 |
-| fs_cold_low | 168.3 | 101.0 | 1.80 | 0.0608 |
-| sf_hot_high | 85.4 | 104.5 | 3.67 | 0.0540 |
-| fs_hot_high | 115.1 | 62.6 | 1.63 | 0.0607 |
+| tt | 132.4 | 78.5 | 1.78 | 0.0574 |
+| slow_cold | 306.1 | 159.1 | 1.56 | 0.0476 |
+| fast_hot | 38.3 | 41.9 | 3.29 | 0.0673 |
+| sf_cold_low | 96.4 | 100.8 | 3.14 | 0.0550 |
+| fs_cold_low | 168.8 | 100.8 | 1.79 | 0.0608 |
+| sf_hot_high | 86.2 | 107.8 | 3.75 | 0.0541 |
+| fs_hot_high | 115.6 | 62.6 | 1.62 | 0.0608 |
 
 Before the timer clear was redrawn, fs_cold_low gave no pulse (doc/failures.md). Recovery at
 fs_cold_low (`signoff sim crossings/ascivo.toml recovery --corner fs_cold_low --samples 0`, OTA
