@@ -226,6 +226,53 @@ capacitors, the DC point is always the released one, and the bench printed no fi
   restore, and S1's current with 1 mV across it during that pulse gives R_on. It prints the
   pulse length and R_on x Cin in percent of it (row switch_settle).
 
+## Fast restore: no restore from an overload at fs, 1.08 V, 0 C
+At process fs, 1.08 V, 0 C with passives wcs (crossing fs_cold_low) the switch bench gave no
+restore pulse: the onset kick peaked at 0.61 V of 1.08 V for about 2 ms, the timer fell only to
+0.76 V, and request never rose.
+- Cause: the kick was the overload edge through 2 pF against a stack of six thin NMOS of
+  0.15/10 um on nbias. That stack passes 0.50 nA at tt and 0.84 nA at fs_cold_low (0.3 V
+  across, not the 0.1 nA its W/L gives), against 1.25 nA that the edge's PMOS pull-up drives
+  through the capacitor. The kick's height and length both rested on that NMOS-to-PMOS ratio,
+  2.2 at fs_cold_low.
+- Fix: each kick leaks through six thick-NMOS units in series, mirrored from six such units in
+  parallel fed from pbias (1/36 of 0.65 to 1.2 nA, 18 to 34 pA), so edge and leak are PMOS
+  currents from one reference and the ratio stays near 50 at every corner; the kick reaches
+  99 % of vdd. The kick no longer times the clear: a 1 nA sink gated by request empties it
+  once the timer is cleared. Pulses after the overload: 38 to 306 ms at tt, slow_cold,
+  fast_hot and the four sf and fs crossings.
+
+## Fast restore: a shared kick reset fed the onset kick into release_kick
+The first reset gave both kick nodes one 1 nA sink through two thick NMOS gated by request.
+When request rose with onset_kick high, the shared node rose and lifted release_kick to 0.18 V.
+- Fix: a reset sink for each kick node.
+
+## Fast restore: a thin NMOS leak mirror at fast_hot
+A leak of six lv NMOS of 0.15/10 um mirrored from an lv diode of 1/4 um at 0.85 nA passed 39 pA
+at tt and 254 pA at fast_hot, where 10 pA was meant. An lv diode of 0.5/10 um at 100 pA sits at
+4 mV of gate voltage at fast_hot, so its drain is out of saturation and the mirror ratio fails.
+- Fix: thick-oxide units (diode at 0.33 to 0.51 V), which copy 1/36 within 2 % at every corner
+  and from 0.1 to 1 V across the leak.
+
+## Fast restore: the on-level replica loaded vcm alone
+In a trial channel with the level shift (vcm and fb from 10 nA NMOS followers on vref and out,
+vref at vdd/2) the restored output sat 4.4 mV below vref at tt and 10.4 mV below at fast_hot,
+half of the recovery row's 20 mV window.
+- Cause: the replica xmonref draws its 1.4 to 3.3 nA from vcm, so the vcm follower ran at 13.3 nA
+  against fb's 10 nA at fast_hot, and the two level shifts differed by 10 mV.
+- Fix: a twin of the replica and its sink on fb (xmfbref). The same trial puts out within 0.15 mV
+  of vref.
+
+## Fast restore: the opening switch gate disturbed vcm
+In the same trial at fast_hot, out stepped 5.8 mV as the switches opened (release row: at most
+10 mV), against 0.5 mV in the channel with vcm on vref. With vcm from an ideal source the step
+was 1.1 mV, so the follower's output resistance carried it.
+- Cause: the gate pull-up turned on while the late-gated pull-down chain was still conducting,
+  and the crossover current raised switch_on. The replica then drew 0.6 nA less from vcm, vcm
+  rose 1.5 mV as S1 opened, and gp was left 0.2 mV high.
+- Fix: a third pull-up device gated by late_delayed, two stages after late, so the chain is off
+  before the gate rises. vcm now moves 0.09 mV and the step is 0.7 mV in that trial.
+
 ## Model: the gain came out 0.06 dB high
 The first model put the midband gain at 39.945 dB against the transistors' 39.885 dB at tt, with
 the open-loop gain right (86.05 dB in the model, 85.9 dB in an open-loop run of the OTA block).
