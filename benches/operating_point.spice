@@ -1,9 +1,17 @@
 * SUPPLY, GROUND NEAR VCM
-* SPICE ground sits vshift above vss, at vcm as simulated at the three corners (0.324, 0.429 and
-* 0.549 V), so that the TOhm input nodes sit near 0 V (fixture.spice, convergence).
-.param vshift={0.43 + 0.96*(vdd - 1.2)}
+* SPICE ground sits vshift above vss, at vcm as simulated at the three corners (0.353, 0.458 and
+* 0.579 V), so that the TOhm input nodes sit near 0 V (fixture.spice, convergence).
+.param vshift={0.46 + 0.94*(vdd - 1.2)}
 .param ramp=0
 vss vss 0 {-vshift}
+* RELEASED RESTORE AS THE FIRST GUESS
+* The restore block's logic nodes sit at a rail in the released state. Gmin stepping from mid-
+* supply reached that state at some corners and lost it at others, with no pattern, and every
+* miss costs the 0.4 s transient fallback below; a first guess at the rails lets Newton start
+* there. The operating-point check still holds the point it lands on.
+.nodeset v(xdut.xrestore.timer)={vdd - vshift} v(xdut.xrestore.delay_1)={vdd - vshift} v(xdut.xrestore.clamp)={vdd - vshift} v(xdut.xrestore.switch_gate)={vdd - vshift} v(xdut.xrestore.bridge_bar)={vdd - vshift} v(xdut.xrestore.overload_none)={vdd - vshift} v(xdut.xrestore.release_edge)={vdd - vshift}
+.nodeset v(xdut.xrestore.request)={-vshift} v(xdut.xrestore.delay_2)={-vshift} v(xdut.xrestore.late)={-vshift} v(xdut.xrestore.late_delayed)={-vshift} v(xdut.xrestore.bridge)={-vshift} v(xdut.xrestore.overload)={-vshift} v(xdut.xrestore.low_overload)={-vshift} v(xdut.xrestore.high_overload)={-vshift} v(xdut.xrestore.supply_low)={-vshift} v(xdut.xrestore.onset_kick)={-vshift} v(xdut.xrestore.release_kick)={-vshift}
+
 * With ramp=1 vdd rises from zero in 1 ms (benches/startup.sp). The breakpoints every 50 us keep
 * the step short while the bias network and the OTA wake up; with one segment the ramp stopped
 * with "timestep too small" at slow_cold.

@@ -1,27 +1,27 @@
 Ascivo switch: on-resistance of the closed restore switch S1 against the restore pulse, block current
 .include fixture.spice
 
-* SUPPLY, GROUND NEAR VREF
+* SUPPLY, GROUND NEAR VCM
 * As in operating_point.spice; with ground at vss the block's operating point at slow_cold
 * falls back to a transient one.
-.param vshift={0.449 + 0.74*(vdd - 1.2)}
+.param vshift={0.46 + 0.94*(vdd - 1.2)}
 vss vss 0 {-vshift}
 vdd vdd vss {vdd}
 xbias ibias vss bias_source
 xcbias vdd vss ibias vbp vcn vcp vbn cascode_bias
 xcref vdd vss vbn vref ref_follower
 
-* LEVELS OF THE LEVEL-SHIFTED CHANNEL
-* Out rests at vmid, the channel's vref near mid-supply. The OTA inputs and the switch wells
-* sit at vcm, the reference's copy less 60 mV: 0.30, 0.39 and 0.48 V above vss at slow_cold,
-* tt and fast_hot, the level shift's expected vcm. fb is out less the same shift, floored at
-* vss as a source follower's output is, through 3 MOhm, the follower's output resistance at 10 nA.
-eref vcopy vss vref vss 1
-vmid vmid vss {vdd/2}
-vcm shutvcm vcopy dc -60m
+* LEVELS OF THE CHANNEL
+* vcm comes from the channel's replica level shift, so that S1's source sits where it does in the
+* channel. fb is out less the same shift, floored at vss as a source follower's output is, through
+* 3 MOhm, the follower's output resistance at 10 nA; a follower driven by the stepping out source
+* stopped the transient at fast_hot.
+xshiftref vdd vss vbn vref shutvcm level_shift
+bfb fbideal vss v = max(v(shutout, vss) - v(vref, shutvcm), 0)
+rfb fbideal shutfb 3meg
 
 * ONE RESTORE PULSE FROM AN OVERLOAD
-* Out rests at vmid and falls to 20 mV above vss from 0.4 to 0.41 s, under the low overload
+* Out rests at vref and falls to 20 mV above vss from 0.4 to 0.41 s, under the low overload
 * threshold, so the detector starts one restore, which then runs out on its timer. The first
 * 0.4 s let a power-on restore run out where the block's operating point is not the released
 * one (fast_hot, where ngspice falls back to a transient operating point); the last closing
@@ -29,9 +29,7 @@ vcm shutvcm vcopy dc -60m
 * and 1 mV across it, as it has at the end of a pulse (its worst bias, design review R3), and
 * gn sits at fb, so that S2 carries nothing. The out and fb sources are bench elements; the block
 * itself has none.
-bout shutout vss v = (time > 0.4) && (time < 0.41) ? 20m : v(vmid, vss)
-bfb fbideal vss v = max(v(shutout, vss) - v(vmid, shutvcm), 0)
-rfb fbideal shutfb 3meg
+bout shutout vss v = (time > 0.4) && (time < 0.41) ? 20m : v(vref, vss)
 vgp shutgp shutvcm dc -1m
 vgn shutgn shutfb dc 0
 * The block has a supply source of its own, so that its current reads apart from the bias

@@ -1,10 +1,11 @@
 .subckt level_shift vdd vss vbn in out
 * FOLLOWER
-* Bulk on vss: body effect takes the gain to 0.89 and the shift to 0.11 to 0.22 V over corners,
-* which puts vcm inside the OTA's input window at every corner. The same follower in an isolated
-* p-well tied to its source followed within 5 mV, but the buried layer's diode to the substrate
-* stopped the channel's operating point at fast_hot.
-xmf vdd in out vss sg13_lv_nmos w=2.2u l=8u ; 11 to 12 nA, gm/ID 27 to 33/V; shift 0.22, 0.17, 0.11 V at slow_cold, tt, fast_hot
+* Bulk on vss: body effect takes the gain to 0.89. The same follower in an isolated p-well tied
+* to its source followed within 5 mV, but the buried layer's diode to the substrate stopped the
+* channel's operating point at fast_hot. The width sets vcm near the top of the OTA's input
+* window at slow_cold (0.35 V), where S1 pulls gp back up after an overload: at 2.2 um vcm sat
+* 30 mV lower and S1 left gp 12 mV short when the restore ended, a 75 mV release step.
+xmf vdd in out vss sg13_lv_nmos w=4.4u l=8u ; 11 to 12 nA, gm/ID 26 to 30/V; shift 0.19, 0.14, 0.08 V at slow_cold, tt, fast_hot
 
 * SINK
 xms1 out vbn sink_1 vss sg13_lv_nmos w=1u l=10u ; 1/40 of the vbn unit in four devices: 11 to 12 nA
