@@ -12,9 +12,11 @@ import numpy as np
 
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES.parent / "model"))
 
 import ota_devices  # noqa: E402
 import thd  # noqa: E402
+from bench import BenchError, figures, need  # noqa: E402  (the model bench's reading of printed figures)
 
 FREQUENCY = 10.0
 PERIODS = 2
@@ -34,15 +36,12 @@ REPEATS = (5, 10, 20)  # drive repetitions, more where the inner node settles sl
 # The scan's mean currents are fA and less, far under ngspice's default abstol of 1 pA; with
 # these tolerances they agree with reltol=1e-6 to 1e-4 of their value. gmin is the channel
 # decks' (benches/fixture.spice): at slow_cold the default 1e-12 S across the devices' junctions
-# passes more current than the pseudo-resistor itself.
-SCAN_OPTIONS = "method=gear reltol=1e-4 abstol=1e-18 vntol=1e-6 gmin=1e-15"
+# passes more current than the pseudo-resistor itself. trtol=1 is the channel decks' too: at
+# slow_cold the scan with 300 mV across a pair stopped with "timestep too small" 0.93 s into 1 s,
+# and with trtol=1 it finishes with the same mean currents to 1e-4 (doc/failures.md).
+SCAN_OPTIONS = "method=gear reltol=1e-4 abstol=1e-18 vntol=1e-6 gmin=1e-15 trtol=1"
 
 NGSPICE_ERROR = re.compile(ota_devices.NGSPICE_ERROR.pattern + r"|checkvalid|timestep too small", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)\s*$")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # WAVEFORMS
@@ -177,24 +176,6 @@ def run_deck(folder, name, text):
     if result.returncode != 0 or errors:
         raise BenchError(f"{name}: ngspice exit {result.returncode}; {errors[:3]}")
     return figures(result.stdout)
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                continue
-    return values
-
-
-def need(values, name, deck):
-    if name not in values or not math.isfinite(values[name]):
-        raise BenchError(f"{deck}: no figure {name} in the simulation's output")
-    return values[name]
 
 
 class Bench:

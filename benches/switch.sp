@@ -49,8 +49,12 @@ meas tran gate_end find gate at=1
 meas tran idd_block avg i(vddr) from=0.9 to=1
 let restore_ua = -1e6 * idd_block
 let pulse_ms = 1e3 * (t_open - t_close)
+* R_on from S1's settled current, averaged over the second half of the pulse less its last tenth,
+* away from the gate's edges, whose charge the peak of the current would count as conduction
 let i_s1 = abs(i(vgp))
-meas tran i_closed max i_s1 from=$&t_close to=$&t_open
+let settled_from = t_close + 0.5 * (t_open - t_close)
+let settled_to = t_open - 0.1 * (t_open - t_close)
+meas tran i_closed avg i_s1 from=$&settled_from to=$&settled_to
 let ron = 1e-6 * 1m / i_closed
 let ron_cin_ms = 1e3 * ron * 1e6 * 30p
 let settle_pct = 100 * ron_cin_ms / pulse_ms

@@ -73,9 +73,14 @@ def main(argv=None):
     parser.add_argument("--high", type=float, default=BAND_HZ[1])
     parser.add_argument("--name", default="vn_uvrms")
     parser.add_argument("--spot", type=float, action="append", default=[], help="also print the density at this frequency (Hz)")
+    parser.add_argument("--divide", type=float, default=1.0,
+                        help="divide the density by this factor first (an output spectrum over the gain refers it to the input)")
     args = parser.parse_args(argv)
     try:
+        if not (math.isfinite(args.divide) and args.divide > 0):
+            raise SpectrumError(f"--divide {args.divide}: the factor must be a positive number")
         frequency, density = read_spectrum(args.spectrum)
+        density = density / args.divide
         rms = integrate(frequency, density, args.low, args.high)
         spots = [(at, density_at(frequency, density, at)) for at in args.spot]
     except (OSError, SpectrumError) as error:

@@ -85,3 +85,23 @@ def test_falling_frequencies_fail(tmp_path):
     spectrum = tmp_path / "reversed.txt"
     spectrum.write_text("100 1e-7\n10 1e-7\n1 1e-7\n0.1 1e-7\n")
     assert run(spectrum).returncode != 0
+
+
+# AN OUTPUT SPECTRUM REFERRED TO THE INPUT
+def test_divide_refers_output_noise_to_the_input(tmp_path):
+    # 10 uV/rtHz at the output over a gain of 100 is 100 nV/rtHz: 1.5796 uVrms over 0.5 to 250 Hz
+    result = run(CASES / "flat_100nv.txt", "--divide", 0.01)
+    assert result.stdout.splitlines()[0] == "vn_uvrms = 157.9557"
+    flat = tmp_path / "flat_output.txt"
+    frequency = np.logspace(-2, 6, 161)
+    np.savetxt(flat, np.column_stack([frequency, np.full_like(frequency, 10e-6)]))
+    result = run(flat, "--high", 1e6, "--divide", 100, "--name", "wide_in_uvrms")
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[0] == f"wide_in_uvrms = {100e-9 * math.sqrt(1e6 - 0.5) * 1e6:.4f}"
+
+
+def test_divide_must_be_positive():
+    for factor in (0, -100, "nan"):
+        result = run(CASES / "flat_100nv.txt", "--divide", factor)
+        assert result.returncode != 0
+        assert "vn_uvrms" not in result.stdout
