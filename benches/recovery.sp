@@ -13,7 +13,9 @@ xbias ibias vss bias_source
 xdut vdd vss inp inn out vref ibias ecg_channel
 xload out vss sampling_load
 
-.options method=gear
+* chgtol 1e-16 C (default 1e-14): at ff, 1.32 V, 0 C the rising step stopped with "timestep too
+* small" at inp 3.8 ms into the edge, as the restore closed; with it the run completes
+.options method=gear chgtol=1e-16
 .control
 * e+ steps at 0.1 s with a 10 ms edge, falling in the first run and rising in the second.
 * The fast-restore block needs timesteps of at most 10 us (ip/fast_restore.spice).
