@@ -2,20 +2,24 @@
 
 Ascivo amplifies the difference of two ECG electrodes by 40 dB between a sub-hertz high-pass
 corner and about 25 kHz, with an input-referred noise near 2 uVrms from 0.5 to 250 Hz. The channel
-runs from 1.08 to 1.32 V and 0 to 70 C on IHP SG13G2 and draws 8.3 uA at 1.2 V including its 1 uA
-bias current. A fast-restore block brings the input nodes back within 0.13 s after power-up or a
-300 mV electrode step. The channel's figures here come from `signoff run signoff/ascivo.toml`
-with the OTA on the extracted netlist of its drawn core (layout/trfc_ota.py, Magic extraction
-with parallel fingers merged, `make extracted`) and every other block on its schematic; the
-column "source" says so for each row.
+runs from 1.08 to 1.32 V and 0 to 70 C on IHP SG13G2 and draws 8.2 uA at 1.2 V including its 1 uA
+bias current. Its output rests at vref, a port at half the supply, and a fast-restore block brings
+the input nodes back within 0.15 s after power-up or a 300 mV electrode step. The channel's
+figures here come from `signoff run signoff/ascivo.toml` on 2026-12-26 (SIGNOFF PASS) with the OTA
+on the extracted netlist of its drawn core (layout/trfc_ota.py, Magic extraction with parallel
+fingers merged, `make extracted`) and every other block on its schematic; the column "source"
+says so for each row.
 
 ## Circuit
 
 The input capacitors (Cin, 30 pF a side) couple the electrodes to the OTA inputs gp and gn. The
-feedback capacitors (Cf, 300 fF) set the gain Cin/Cf = 100. Back-to-back PMOS pseudo-resistors tie
-gp to vref and gn to the output, so the output rests at vref and the electrode offset never
-reaches the amplifier. The channel needs no clock: its restore logic is a handful of starved
-transistor stages inside ip/fast_restore.spice.
+feedback capacitors (Cf, 300 fF) set the gain Cin/Cf = 100; gn's Cf returns to out and gp's to
+vref. Back-to-back PMOS pseudo-resistors close the DC loop through two matched level shifts:
+gn's returns to fb, out less the drop of an NMOS follower, and gp's to vcm, vref less the drop of
+a replica of that follower. The output therefore rests at vref, where a sampling stage reads it,
+while the OTA's PMOS inputs sit 0.08 to 0.19 V lower, at vcm, where they keep their headroom at
+slow_cold. The electrode offset never reaches the amplifier. The channel needs no clock: its
+restore logic is a handful of starved transistor stages inside ip/fast_restore.spice.
 
 The OTA is a PMOS-input TRFC. The tail M0 feeds node t. The inner pair (M1a, M2a) sits on t, and
 the floating voltage source MB drops the outer pair (M1b, M2b) to node s. MB's gate is the gate of
@@ -26,88 +30,141 @@ cascode mirror (M5 to M10) folds to the single-ended output.
 
 | block | file | ports | current at tt |
 |---|---|---|---|
-| TRFC OTA | ip/trfc_ota.spice | vdd vss inp inn out vbp vcn vcp vbn | 5.0 uA tail, 0.47 uA a branch |
+| TRFC OTA | ip/trfc_ota.spice | vdd vss inp inn out vbp vcn vcp vbn | 5.0 uA tail, 0.48 uA a branch |
 | cascode bias | ip/cascode_bias.spice | vdd vss ibias vbp vcn vcp vbn | 1.0 uA input, 0.75 uA own |
-| pseudo-resistor | ip/pseudo_res.spice | a b | 0 |
-| reference | ip/ref_follower.spice | vdd vss vbn vref | 0.5 uA |
+| reference | ip/ref_follower.spice | vdd vss vbn vref | 0.38 uA (one-off .op of the block) |
+| level shift (two: out to fb, vref to vcm) | ip/level_shift.spice | vdd vss vbn in out | 11 to 12 nA each |
+| pseudo-resistor | ip/pseudo_res.spice | a b well_a well_b | 0 |
 | coupling capacitors | ip/coupling_caps.spice (generated) | inp inn gp gn out vref | 0 |
 | fast restore | ip/fast_restore.spice | vdd vss vbn vcm out fb gp gn | 0.057 uA |
-| channel | ip/ecg_channel.spice | vdd vss inp inn out ibias | 8.27 uA in all |
+| channel | ip/ecg_channel.spice | vdd vss inp inn out vref ibias | 8.22 uA in all |
 
-The bias input takes 1 uA drawn out of ibias. The output is meant for a sampling stage of about
-5 pF. Its noise band reaches the low-pass corner near 25 kHz, so the sampling stage must
-band-limit before it samples.
+The bias input takes 1 uA drawn out of ibias. vref is an output of the channel: the resting level
+of out, for the sampling stage to read out against; it is driven by the reference's follower and
+must not be loaded with DC current. The output is meant for a sampling stage of about 5 pF.
+
+The level shift is a thin-oxide NMOS follower (4.4/8 um) with its bulk on vss, sunk by four
+stacked vbn-gated devices at 1/40 of a bias unit. Body effect takes its gain to 0.89; the loop
+holds fb at gn, so the output's rest is set by the replica, and the two followers' mismatch is the
+output's offset (row out_offset). Each pseudo-resistor's wells sit at its own outer ends, the
+well of the device on gp or gn on vcm, so that its I-V is odd and no junction on a TOhm node sees
+the output's swing (doc/failures.md, "The pseudo-resistor rectified the output swing").
 
 ## Operating point
 
 | quantity | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| vref (V) | 0.449 | 0.363 | 0.540 |
-| tail node t (V) | 0.926 | 0.938 | 0.886 |
-| folding node x1 (V) | 0.149 | 0.140 | 0.161 |
-| FVS split x | 0.298 | 0.299 | 0.303 |
-| output-branch current (nA) | 470 | 467 | 519 |
+| vref (V) | 0.600 | 0.544 | 0.656 |
+| vcm, the OTA's inputs (V) | 0.455 | 0.352 | 0.571 |
+| tail node t (V) | 0.932 | 0.927 | 0.916 |
+| folding node x1 (V) | 0.146 | 0.139 | 0.156 |
+| FVS split x | 0.299 | 0.298 | 0.305 |
+| output-branch current (nA) | 475 | 461 | 537 |
 
-Source: tone and ota benches, nominal runs.
+Source: tone bench (vref, vcm, t, x1) and ota bench (x, branch current), nominal runs of the
+signoff run, OTA extracted. vref lies within 6 mV of vdd/2 at the three corners.
 
 ## Results
 
 "extracted" means the OTA's extracted netlist with every other block on its schematic; runs are
-`signoff run signoff/ascivo.toml` (channel rows) and its switch bench (the restore block alone,
-schematic).
+`signoff run signoff/ascivo.toml` on 2026-12-26 (channel rows) and its switch bench (the restore
+block alone, schematic). The rows above "project rows" are the specification's (locked).
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| recorded gain, 1 mV at 10 Hz (dB) | 39 to 41 | 39.87 | 39.89 | 39.70 | extracted |
-| output range during the tone (V) | | 0.352 to 0.550 | 0.264 to 0.462 | 0.457 to 0.655 | extracted |
-| midband gain at 10 Hz (dB) | 39 to 41 | 39.89 | 39.89 | 39.81 | extracted |
-| input noise, 0.5 to 250 Hz (uVrms) | at most 6 | 2.17 | 2.06 | 2.73 | extracted |
-| model's input noise against the transistors' (%) | at most 15 | 4.05 | 3.64 | 3.11 | model, extracted |
-| high-pass corner (Hz) | at most 0.7 | 0.011 | 0.00066 | 0.43 | extracted |
-| low-pass corner (kHz) | at least 0.3 | 26.4 | 26.4 | 25.5 | extracted |
-| loop crossover (kHz) | | 23.4 | 23.6 | 22.2 | extracted |
-| loop-gain phase margin (deg) | at least 60 | 84.92 | 85.14 | 84.92 | extracted |
-| CMRR at 50 Hz, worst of 30 samples (dB) | at least 55 | 79.1 | 77.5 | 78.0 | extracted |
-| supply current at 1.2 V, 27 C (uA) | at most 10 | 8.27 | | | extracted |
-| start-up after a 1 ms vdd ramp (ms) | at most 1000 | 14.7 | 6.3 | 2.4 | extracted |
-| recovery from a 300 mV electrode step (s) | at most 1 | 0.030 | 0.127 | 0.012 | extracted |
-| output step at release (mV) | at most 10 | 0.40 | 0.20 | 0.53 | extracted |
-| restore pulse after an overload (ms) | | 132 | 309 | 38 | extracted |
-| DC shift of gp and gn, open switches, worst of 30 samples (mV) | at most 20 | 0.24 | 0.71 | 0.74 | extracted |
-| input leakage at vref, open switches included (fA) | at most 10 | 0.0084 | 0.0076 | 0.0048 | extracted |
+| recorded gain, 1 mV at 10 Hz (dB) | 39 to 41 | 39.91 | 39.91 | 39.87 | extracted |
+| output range during the tone (V) | | 0.501 to 0.698 | 0.445 to 0.644 | 0.556 to 0.753 | extracted |
+| midband gain at 10 Hz (dB) | 39 to 41 | 39.91 | 39.92 | 39.88 | extracted |
+| input noise, 0.5 to 250 Hz (uVrms) | at most 6 | 2.17 | 2.06 | 2.74 | extracted |
+| model's input noise against the transistors' (%) | at most 15 | 4.05 | 3.66 | 3.10 | model, extracted |
+| high-pass corner (Hz) | at most 0.7 | 0.0100 | 0.00058 | 0.378 | extracted |
+| low-pass corner (kHz) | at least 0.3 | 26.1 | 26.2 | 24.9 | extracted |
+| loop-gain phase margin (deg) | at least 60 | 84.86 | 85.03 | 84.91 | extracted |
+| CMRR at 50 Hz, worst of 30 samples (dB) | at least 55 | 75.6 | 74.8 | 74.7 | extracted |
+| supply current at 1.2 V, 27 C (uA) | at most 10 | 8.22 | | | extracted |
+| start-up after a 1 ms vdd ramp (ms) | at most 1000 | 15.7 | 6.5 | 2.5 | extracted |
+| **project rows** | | | | | |
+| output against vref, worst of 30 samples (mV) | at most 20 | 2.40 | 2.41 | 2.68 | extracted |
+| supply rejection at 50 Hz, out less vref (dB) | at least 60 | 93.3 | 88.7 | 99.2 | extracted |
+| the same against vss (dB) | | 46.3 | 46.3 | 46.3 | extracted |
+| gain from vdd to out less vref at 50 Hz (dB) | | -53.4 | -48.8 | -59.3 | extracted |
+| THD of a 3 mV, 10 Hz input at the settled level (%) | at most 1 | 0.085 | 0.062 | 0.36 | extracted |
+| rectified rise of the output's level under that input (mV) | | -2.6 | +4.7 | -0.9 | extracted |
 | restore pulses from the 1 mV tone | 0 | 0 | 0 | 0 | extracted |
-| restore pulses from a 3 mV, 10 Hz input | 0 | 0 | | | extracted |
-| output-branch current, worst of 30 samples (nA) | at least 220 | 357 | 347 | 424 | extracted |
-| closed S1, R_on (MOhm) | | 83 | 153 | 41 | schematic |
-| R_on x Cin against the restore pulse (%) | at most 20 | 1.9 | 1.5 | 3.2 | schematic |
+| restore pulses from a 3 mV, 10 Hz input, from the DC point | 0 | 0 | 0 | 0 | extracted |
+| output range under that input (V) | | 0.303 to 0.896 | 0.248 to 0.842 | 0.358 to 0.949 | extracted |
+| recovery from a 300 mV electrode step (s) | at most 1 | 0.030 | 0.149 | 0.013 | extracted |
+| output step at release (mV) | at most 10 | 0.26 | 0.025 | 0.76 | extracted |
+| restore pulse after an overload (ms) | | 132 | 306 | 38 | extracted |
+| DC shift of gp from vcm and gn from fb, open switches, worst of 30 samples (mV) | at most 20 | 0.19 | 0.60 | 0.58 | extracted |
+| input leakage at vcm, open switches included (fA) | at most 10 | 0.0028 | 0.0019 | 0.0057 | extracted |
+| output-branch current, worst of 30 samples (nA) | at least 220 | 366 | 344 | 442 | extracted |
+| closed S1, R_on from its settled current (MOhm) | | 90 | 412 | 44 | schematic |
+| R_on x Cin against the restore pulse (%) | at most 20 | 2.0 | 4.0 | 3.4 | schematic |
 | restore block's supply current (uA) | at most 0.5 at tt | 0.057 | | | schematic |
 
 The stretch row (noise at most 3 uVrms at tt) is met at 2.17 uVrms. The noise runs keep the
 electrode resistors noiseless; their own noise over the band is about 0.3 uVrms (4kT of
-2 x 10 kOhm over 250 Hz, hand estimate), which adds in quadrature. In five fast_hot mismatch
-samples of the CMRR and DC-shift rows ngspice finds no DC operating point, and the figure rests
-on the end of a 0.4 s start-up transient instead (doc/failures.md).
+2 x 10 kOhm over 250 Hz, hand estimate), which adds in quadrature. In 5 of the 90 mismatch samples
+of the CMRR and offset rows (tt samples 8 and 20, slow_cold sample 30, fast_hot samples 5 and 12)
+no gmin step factor finds the DC operating point, and the figure rests on the end of a 0.4 s
+start-up transient instead (benches/operating_point.spice, doc/failures.md); their figures lie
+inside the spread of the other samples.
+
+## Supply rejection
+
+vref is half the supply through the reference's divider, -6.4 dB from vdd at every corner. The
+output follows vref, so out against vss carries the supply at -6.4 dB and rejects it by only
+46.3 dB referred to the input, while out against vref carries it at -48.8 dB at worst (slow_cold)
+and rejects it by 88.7 dB at worst. A sampling stage should take out against vref, with vref
+routed beside out; referred to vss it must allow for half the supply's ripple. The ac bench prints
+both (psrr_db, psrr_vss_db) and the output-referred gain (supply_gain_db). What remains against
+vref is the OTA's own supply gain, which grows with the output's distance from its inputs'
+common mode, so it is highest where the output sits furthest above vcm (slow_cold).
+
+## Noise over the output's whole band
+
+The low-pass corner lies near 25 kHz and the OTA's second pole near 150 kHz, so the output's noise
+reaches far past the ECG band. The noise bench integrates the output's own density from 0.5 Hz to
+1 MHz and divides it by Cin/Cf = 100 (figure noise.wide_in_uvrms). The density at 1 MHz is 0.2 %
+of its value at 10 Hz, and from 0.3 to 1 MHz the sum grows by only 1.5 % at tt.
+
+| band, output noise over 100 (uVrms) | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|
+| 0.5 Hz to 1 MHz (noise bench of the signoff run and of `make noise-plot`, 2026-12-26) | 8.28 | 7.45 | 9.53 | extracted |
+| 0.5 to 250 Hz, input-referred (row noise) | 2.17 | 2.06 | 2.74 | extracted |
+
+A sampler that does not band-limit folds all of the first line into its Nyquist band: 8.3 uVrms
+at tt, nearly four times the in-band noise and more than the specification's 6 uVrms for the
+band. The sampling stage must band-limit before it samples: an anti-aliasing filter with its
+corner at or under about 1 kHz keeps the folded total near the in-band figure (the output's noise
+at tt summed to 1 kHz is 2.55 uVrms over 100, to 10 kHz 4.58 uVrms, to 100 kHz 7.75 uVrms; one-off
+integrations with model/noise_integral.py of the output spectrum of `signoff sim
+signoff/ascivo.toml noise --corner tt --samples 0`), or the sampler runs fast enough
+(over 2 MHz) that the channel's own roll-off is the filter and a digital filter decimates after it.
 
 ![recorded tone at tt](tone_tt.png)
 
-The plot comes from `make record` (tone bench at tt, the OTA extracted and the other blocks on
-their schematics): the output and the 1 mV input for
-the first four cycles from the settled operating point.
+The plot comes from `make record` on 2026-12-26 (tone bench at tt, the OTA extracted and the other blocks on
+their schematics): the output and the 1 mV input for the first four cycles from the settled
+operating point.
 
 ## Fast restore
 
-S1 joins gp to vcm and S2 joins gn to fb, each across its pseudo-resistor; this channel wires vcm to
-vref and fb to out, and a level-shifted channel will give them vref and out less a follower's drop.
-A supply detector and a timer (about 20 pA into 7.6 pF) hold both closed for 43 to 310 ms after vdd
-passes the detector's threshold (0.70 V at tt, 0.89 V at slow_cold), and an overload detector on out
-(85 to 125 mV above vss, 65 to 70 mV under vdd) starts a pulse of 38 to 306 ms. The overload reaches
-the timer only through 2 pF kick capacitors, whose leak is 1/50 of the edge's current from the same
-PMOS reference, so a restore starts at every process skew (sf and fs included); each kick lasts
-until the timer is cleared. A four-stage sequencer closes S1 and S2a first, then opens the clamp
-that holds S2's middle node at vcm, then closes S2b, and opens them in the reverse order. The closed
-gate comes from a replica of the switch that carries a fixed current, so R_on stays in tens of MOhm,
-where the follower that S2 closes around the OTA keeps its phase margin. Both switches are
-thick-oxide PMOS in wells on vcm, so no junction on gp or gn sees a bias.
+S1 joins gp to vcm and S2 joins gn to fb, each across its pseudo-resistor. A supply detector and a
+timer (about 20 pA into 7.6 pF) hold both closed for the timer's delay once vdd has passed the
+detector's threshold, so that they open 117 / 307 / 36 ms after the end of a 1 ms vdd ramp (tt /
+slow_cold / fast_hot, startup bench's reset_ms), and an overload detector on out near either rail
+starts a pulse of 132 / 306 / 38 ms (switch bench, out forced to 20 mV above vss); the swing bench's output
+reaches 0.248 V and 0.949 V at the corners without starting one. The overload reaches the timer only
+through 2 pF kick capacitors, whose leak is 1/50 of the edge's current from the same PMOS
+reference, so a restore starts at every process skew (sf and fs included, doc/records.md); each
+kick lasts until the timer is cleared. A four-stage sequencer closes S1 and S2a first, then opens
+the clamp that holds S2's middle node at vcm, then closes S2b, and opens them in the reverse order.
+The closed gate comes from a replica of the switch that carries a fixed current, so R_on stays in
+tens to hundreds of MOhm, where the follower that S2 closes around the OTA keeps its phase margin.
+Both switches are thick-oxide PMOS in wells on vcm, so no junction on gp or gn sees a bias. A twin
+of the replica loads fb as the replica loads vcm, so the two level shifts carry the same current.
 
 ## Changes from the published circuit
 
@@ -132,8 +189,21 @@ recomputed from SG13G2 simulation. The changes and their reasons:
 - A fast-restore block (ip/fast_restore.spice), which the published amplifier does not have. A
   300 mV electrode step left the output clipped 19 s later at tt and 122 mV off at fast_hot,
   because a back-to-back pseudo-resistor passes only its off current once a large voltage stands
-  across it; with the block the output is back within 20 mV of vref after 0.13 s at worst
+  across it; with the block the output is back within 20 mV of vref after 0.15 s at worst
   (slow_cold).
+- Matched level shifts in the DC feedback, and vref as a port at half the supply, which the
+  published amplifier (output and inputs at one common mode) does not have. With the output
+  resting at the inputs' level, a third of the supply, the linear input range was 4.4 / 2.1 /
+  3.6 mV at 1 % THD (tt / slow_cold / fast_hot, first 2 s of a tone; "Linear input range" below)
+  and a 3 mV input started restores at slow_cold and fast_hot; the design review's quasi-static
+  sweep of the OTA at ff, 70 C, 1.08 V held 1 % THD at 3 mV only for an output level of 0.46 to
+  0.62 V (doc/design_review.rst, M3). The followers
+  lift the output 0.08 to 0.19 V above the inputs, and a 3 mV input now stays under 1 % THD at the
+  settled level at every corner.
+- Each pseudo-resistor's wells at its own outer ends instead of on the low-impedance end alone.
+  With the output centred, a 3 mV input swings fb by 0.27 V against gn, and with both wells on fb
+  the pair's uneven I-V rectified it: the settled level at slow_cold rose 208 mV and THD reached
+  6.7 % (linear bench). With the wells at the ends the rise is a few mV.
 
 ## Model
 
@@ -144,10 +214,11 @@ transistors. Nothing in the model is typed in. Its parameters come from these ru
 
 | block run | what the model takes from it |
 |---|---|
-| OTA in the channel's bias (bias network, reference, unity gain at vref, 5 pF load), .op | ID, gm, gmb, gds, cgg, cgd of M1a to M12 by schematic name, and the PSP local flicker parameters NFA, NFB, NFC, EF with TOX, EPSROX and FNT of each device |
+| OTA in the channel's bias (bias network, reference, replica level shift, unity gain at vcm, 5 pF load), .op | ID, gm, gmb, gds, cgg, cgd of M1a to M12 by schematic name, and the PSP local flicker parameters NFA, NFB, NFC, EF with TOX, EPSROX and FNT of each device |
 | coupling capacitors, wire loads, sampling load, .ac at 10 Hz | Cin and Cf of each side, the 200 fF routes, the 5 pF load |
-| pseudo-resistor at vref, .ac at 1 mHz and 10 Hz | its conductance G and the capacitance of each end |
-| fast-restore block released at vref, .ac at 10 Hz | the open switches' capacitance on gp and gn |
+| pseudo-resistor at vcm, .ac at 1 mHz and 10 Hz | its conductance G and the capacitance of each end |
+| level shift from out to fb with out at vref, .ac at 1 Hz | its gain, which scales the feedback conductance seen from out |
+| fast-restore block released, out at vref and the rest at vcm, .ac at 10 Hz | the open switches' capacitance on gp and gn |
 | extracted OTA netlist | wire capacitance of inp, inn and out, from inn to out and from inn to the folding node x2 |
 
 The equations are the usual ones for a capacitive-feedback amplifier:
@@ -172,24 +243,25 @@ The equations are the usual ones for a capacitive-feedback amplifier:
 - Each pseudo-resistor adds 4kT G through its node, and the OTA noise goes through the noise gain
   1 + Zf s (Cin + Cp). The input-referred density is the output density over the transfer.
 
-Results at the three corners (2026-12-25, doc/records.md). The transistor figures come from the
+Results at the three corners (2026-12-26, doc/records.md). The transistor figures come from the
 channel with the OTA extracted; the model figures from the model.
 
 | figure | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|
-| input noise, 0.5 to 250 Hz (uVrms) | 2.081 | 1.989 | 2.650 | model |
-| input noise, 0.5 to 250 Hz (uVrms) | 2.169 | 2.064 | 2.735 | extracted |
-| model against transistors (%), row model_noise at most 15 | 4.05 | 3.64 | 3.11 | model, extracted |
-| gain at 10 Hz (dB) | 39.893 | 39.900 | 39.820 | model |
-| high-pass corner (Hz) | 0.0114 | 0.00066 | 0.434 | model |
-| low-pass corner (kHz) | 24.9 | 24.9 | 23.9 | model |
-| input pairs' share of the noise power (%) | 47.3 | 48.8 | 33.7 | model |
-| recycling mirrors' share (%) | 44.8 | 44.2 | 35.0 | model |
-| output mirror's share (%) | 6.9 | 6.9 | 6.1 | model |
-| pseudo-resistors' share (%) | 0.9 | 0.0 | 25.0 | model |
+| input noise, 0.5 to 250 Hz (uVrms) | 2.083 | 1.985 | 2.657 | model |
+| input noise, 0.5 to 250 Hz (uVrms) | 2.171 | 2.061 | 2.742 | extracted |
+| model against transistors (%), row model_noise at most 15 | 4.05 | 3.66 | 3.10 | model, extracted |
+| gain at 10 Hz (dB) | 39.894 | 39.900 | 39.823 | model |
+| high-pass corner (Hz) | 0.0101 | 0.00058 | 0.386 | model |
+| low-pass corner (kHz) | 24.9 | 25.0 | 23.8 | model |
+| input pairs' share of the noise power (%) | 47.2 | 48.9 | 33.4 | model |
+| recycling mirrors' share (%) | 44.8 | 44.2 | 34.7 | model |
+| output mirror's share (%) | 7.0 | 6.8 | 6.4 | model |
+| pseudo-resistors' share (%) | 0.9 | 0.0 | 25.3 | model |
 
 The model runs 3 to 4 % under the transistors. A one-off .noise at tt with ngspice's per-device
-summary over the band (run outside the benches, not recorded as a row) shows where: in power, the
+summary over the band (run outside the benches on the channel before the level shift, not
+recorded as a row) showed where: in power, the
 input pairs come out 6 to 8 % low, the recycling mirrors within 2 %, the output mirror (thin-oxide
 PMOS in moderate inversion) 14 % low and the pseudo-resistors 21 % low, because ngspice gives
 their devices more than 4kT G at zero bias. The gate current noise of the thick-oxide devices,
@@ -201,15 +273,17 @@ single-pole low-pass corner lies 6 % under the transistors' because the OTA's se
 
 ![gain at the three corners](gain_corners.png)
 
-Differential gain from 10 uHz to 1 MHz at tt, slow_cold and fast_hot: 39.89, 39.89 and 39.81 dB at
-10 Hz, high-pass corners of 0.011, 0.00066 and 0.43 Hz, low-pass corners of 26.4, 26.4 and 25.5
-kHz. Transistors with the OTA extracted, from the ac bench, `make gain-plot`.
+Differential gain from 10 uHz to 1 MHz at tt, slow_cold and fast_hot: 39.91, 39.92 and 39.88 dB at
+10 Hz, high-pass corners of 0.0100, 0.00058 and 0.378 Hz, low-pass corners of 26.1, 26.2 and 24.9
+kHz. Transistors with the OTA extracted, from the ac bench, `make gain-plot` on 2026-12-26.
 
 ![input-referred noise at the three corners](noise_corners.png)
 
-Input-referred noise density from 10 mHz to 100 kHz at the three corners with the band shaded,
+Input-referred noise density from 10 mHz to 1 MHz at the three corners with the band shaded,
 solid from the transistors with the OTA extracted (noise bench), dashed from the model (model
-bench), both from `make noise-plot`. The electrode resistors are noiseless here.
+bench), both from `make noise-plot` on 2026-12-26. The electrode resistors are noiseless here.
+Above 100 kHz the transistors' input-referred density rises as the gain falls past the OTA's
+second pole, which the single-pole model leaves out.
 
 ![synthetic ECG at the three corners](ecg_model.png)
 
@@ -220,33 +294,36 @@ electrode offset and 10 mV of 50 Hz common mode on the body, from `make ecg` (mo
 figure of this run is a model estimate: the noise is drawn with a fixed seed from the model's
 spectrum, and the 50 Hz residual goes through the worst CMRR of the cmrr row's 30 mismatch samples.
 
-| figure (model estimate) | tt | slow_cold | fast_hot |
+| figure (model estimate, `make ecg` on 2026-12-26) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| output noise, 0.5 to 250 Hz (uVrms) | 201.6 | 192.8 | 244.4 |
-| residual 50 Hz at the output (uVrms) | 77.1 | 93.0 | 87.6 |
-| R-wave amplitude error against 100 times the input (%) | -1.13 | -1.14 | -1.81 |
+| output noise, 0.5 to 250 Hz (uVrms) | 201.8 | 192.4 | 247.1 |
+| residual 50 Hz at the output (uVrms) | 116.0 | 127.1 | 127.9 |
+| R-wave amplitude error against 100 times the input (%) | -1.14 | -1.14 | -1.49 |
 
-The R-wave error follows the midband gain. The 50 Hz residual is 0.78 to 0.94 uVrms referred to the
-input, under half of the channel's own noise.
+The R-wave error follows the midband gain. The 50 Hz residual is 1.16 to 1.28 uVrms referred to the
+input, under two thirds of the channel's own noise.
 
 ## Linear input range
 
-The largest 10 Hz differential input whose output THD (harmonics 2 to 10) stays at or under 1 %,
-from `make linearity` on transistors with the OTA extracted (doc/records.md, where the fast_hot
-run is described):
+Row linear_3mv (benches/linear.py, the linear bench of the signoff run) judges a 3 mV, 10 Hz input
+at the output level where the feedback pseudo-resistor's mean current is zero, the level the
+rectified current settles to over the high-pass time constant (minutes at slow_cold). It runs the
+channel from its DC point, finds the zero of that mean current with a pseudo-resistor driven by
+the run's own waveforms, steps the output's level there through the input capacitor, and repeats
+until the level lies within 5 mV of the zero; THD is harmonics 2 to 10 over the last two periods.
 
-| corner | linear range (mV peak) | THD there (%) | next amplitude (mV) and its THD (%) |
-|---|---|---|---|
-| tt | 4.4 | 0.65 | 4.8, 3.28 |
-| slow_cold | 2.1 | 0.82 | 2.3, 1.30 |
-| fast_hot | 3.6 | 0.63 | 4.0, 2.31 |
+| corner | THD at the settled level (%) | rise of the level over vref (mV) | output range (V) | restore pulses |
+|---|---|---|---|---|
+| tt | 0.085 | -2.6 | 0.301 to 0.894 | 0 |
+| slow_cold | 0.062 | +4.7 | 0.250 to 0.844 | 0 |
+| fast_hot | 0.36 | -0.9 | 0.358 to 0.950 | 0 |
 
-The runs last 2 s from the DC point, which settles fast_hot but not tt or slow_cold (high-pass
-time constants of about 14 s and 240 s), so those two figures hold for the first 2 s of a tone.
-An ECG of up to 2 mV peak stays linear at every corner in these runs. At fast_hot the pseudo-resistors
-rectify part of the signal, which holds THD near 0.6 % from 1 mV on and shifts the output's level
-up. At slow_cold the output's trough reaches the folding node's level (0.14 V) and M6 leaves
-saturation.
+Source: linear bench, OTA extracted, signoff run of 2026-12-26.
+
+The largest input at 1 % THD was last swept (`make linearity`) on the channel before the level
+shift, with the output resting at the inputs' level: 4.4, 2.1 and 3.6 mV at tt, slow_cold and
+fast_hot, over the first 2 s of a tone (doc/records.md). That sweep has not been rerun on the
+centred channel, so the centred channel's range beyond 3 mV is not known from a run.
 
 ## Layout of the OTA core
 
@@ -256,16 +333,20 @@ saturation.
 214.5 um (45163 um2). The input quad is one common-centroid array (ABBA/BAAB rows with dummies at
 the row ends) in one well on t; the 3:1 recycling mirrors are 4 by 4 arrays with M3b (M4b) in the
 centre of its M3a (M4a) units. signoff/trfc_ota.toml signs it off: DRC clean, LVS match, the
-phase margin on Magic's own extracted netlist 84.92 to 85.13 deg over the three corners, and the project's own count of
+phase margin on Magic's own extracted netlist 84.85 to 85.03 deg over the three corners, and the project's own count of
 the LU.b and wide-line space rules (layout/check_rules.py) at zero. The picture is drawn by
 `make layout-png`.
 
 ## Known limits
 
-- The high-pass corner spreads from 0.00066 Hz (slow_cold) to 0.43 Hz (fast_hot), which follows the
+- The high-pass corner spreads from 0.00058 Hz (slow_cold) to 0.38 Hz (fast_hot), which follows the
   off current of the pseudo-resistor. Small steps that stay within the overload thresholds settle
   with that time constant (240 s at slow_cold); only an overload or power-up starts a restore.
-- The bias network, the reference, the coupling capacitors, the pseudo-resistors and the
-  fast-restore block are not drawn; their figures are from the schematic with estimated wire
+- Against vss the output rejects the supply by only 46 dB, because vref is half the supply; the
+  sampling stage must read out against vref.
+- The output's noise over its whole band is about four times the in-band noise; the sampling stage
+  must band-limit it.
+- The bias network, the reference, the level shifts, the coupling capacitors, the pseudo-resistors
+  and the fast-restore block are not drawn; their figures are from the schematic with estimated wire
   loads (200 fF on each input route).
 - The model's low-pass corner is single-pole and reads 6 % low; its noise reads 3 to 4 % low.

@@ -219,7 +219,7 @@ vntol, another pivot tolerance and the KLU solver did not help.
   run that used it.
 
 ## Switch bench: the held restore was gone
-The first switch bench held out at 20 mV and read S1's current at the operating point, where an
+The first switch bench held the output at 20 mV and read S1's current at the operating point, where an
 overload kept the restore active. Once the overload cleared the timer only through coupling
 capacitors, the DC point is always the released one, and the bench printed no figure.
 - Fix: the bench runs a transient: out falls to 20 mV for 10 ms at 0.4 s, the block starts one
@@ -353,3 +353,51 @@ point clear of the overload detector and the settled crest under the OTA's limit
   to vcm, the low-impedance node at gn's potential. The pair is then symmetric about m, no
   junction on gn sees the swing, and every well sits on a low-impedance node. Settled rise -5.7 mV
   at tt and +5.6 mV at slow_cold, THD 0.085 % and 0.062 % (linear bench, OTA extracted).
+
+## Level shift: S1 left gp short at slow_cold
+With the level shift's follower 2.2 um wide, vcm sat at 0.32 V at slow_cold, and the recovery
+bench there gave a 75 mV output step as the restore opened (row release_step: at most 10 mV).
+- Cause: S1 is a PMOS with its source at vcm; at 0.32 V its gate drive was so low that it had
+  not pulled gp back up to vcm when the pulse ended, and left it 12 mV short, which the gain of
+  Cin/Cf carried to the output.
+- Fix: the follower 4.4 um wide, which puts vcm at 0.35 V at slow_cold, near the top of the OTA's
+  input window there. The step at slow_cold is now 0.025 mV and recovery 0.149 s.
+
+## Operating point: gmin stepping lost its way in the restore logic
+With the level shifts in place, the startup and model benches at slow_cold ran out of their
+time limits, and other decks changed their outcome with small edits anywhere in the channel.
+- Cause: the operating point fell to ngspice's transient fallback, because gmin stepping from
+  zero let the restore block's starved logic stages settle at mid-rail or at the active state,
+  a different one from run to run; each fallback costs minutes.
+- Fix: benches/operating_point.spice gives nodesets for the logic nodes at their released levels
+  (timer, delays, clamp, switch gate and the overload nodes at a rail each). Newton then starts
+  from the released state, which the check demands anyway. 5 of the 90 cmrr and offset
+  samples still take the fallback, and every run gives a figure.
+
+## Linear bench: the pseudo-resistor scan stopped at slow_cold
+In the first signoff run with the 4.4 um level shift, the linear bench at slow_cold stopped in its
+first scan: "timestep too small" 0.93 s into the 1 s run, at the pair with 300 mV offset.
+- Cause, as far as the runs show: the step control's truncation-error estimate on that pair's
+  fA branch current, which the scan's abstol of 1e-18 A (for fA mean currents) leaves tight;
+  abstol 1e-17 A still stopped at the same time.
+- Fix: trtol=1, as the channel decks have it (benches/fixture.spice). The same deck then ran to
+  the end, and its nine mean currents agreed within 1e-4 with a run at chgtol=1e-20 instead,
+  which also finishes.
+
+## Switch bench: R_on from the peak current
+The switch bench took R_on from the largest current through S1 during the pulse: 13 MOhm at tt
+and 59 MOhm at slow_cold.
+- Cause: the peak comes at the gate's edges, where charge through the switch's capacitances adds
+  to the conduction current, so the figure was optimistic.
+- Fix: R_on from the current averaged over the second half of the pulse less its last tenth,
+  where the gate has settled: 90 MOhm at tt and 412 MOhm at slow_cold, still 4.0 % of the
+  pulse at slow_cold against the row's 20 %.
+
+## Recovery bench: the rising step stopped at ff, 1.32 V, 0 C
+At the crossing ff_cold_high (`make crossings`), the recovery bench's rising 300 mV step stopped
+with "timestep too small" at inp, 3.8 ms into the 10 ms edge, as the restore closed; the falling
+step ran. signoff gave the rows recovery and release_step no value there.
+- Tried on that run alone: steps of at most 5 us instead of 10 us and a gear order of 2 (the
+  second stopped at the same time; the first had not finished after 13 minutes and was stopped).
+- Fix: chgtol 1e-16 C in benches/recovery.sp (the default is 1e-14 C); the rising step then
+  completes, with the restore pulse 38.1 ms long and the output back after 0.010 s.

@@ -4,78 +4,94 @@ Runs that gate no row. Each is a make target, and its results stand here, failur
 
 ## Corner crossings
 
-`make crossings` (crossings/ascivo.toml: signoff/ascivo.toml with six more corners), the OTA on
-its extracted netlist and every other block on its schematic, nominal samples only. The
-crossings are the ones the specification's ranges allow: ss at 1.08 V and 70 C, ff at 1.08 V
-and 70 C, ff at 1.32 V and 0 C, ss at 1.32 V and 0 C, and the passives against the transistors
-(res and cap wcs with ff at 1.32 V and 70 C, bcs with ss at 1.08 V and 0 C). Each block's shortest
-benches ran: ota (OTA, bias, reference, pseudo-resistors), ac, loop, tone, noise and cmrr
-(channel, coupling capacitors), switch and offset (fast restore). 3.4 minutes on eight cores.
+`make crossings` on 2026-12-26 (crossings/ascivo.toml: signoff/ascivo.toml with ten more
+corners; `signoff sim crossings/ascivo.toml ota ac loop tone noise cmrr switch offset recovery
+--corner ... --samples 0 -j 4`), the channel with vref as a port and the level shifts, the OTA on
+its extracted netlist and every other block on its schematic, nominal samples only. 43 minutes
+on four cores (152 CPU-minutes). The crossings are the ones the specification's ranges allow: ss
+at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C, ss at 1.32 V and 0 C, the
+passives against the transistors (res and cap wcs with ff at 1.32 V and 70 C, bcs with ss at
+1.08 V and 0 C), and the skewed processes, where NMOS and PMOS part: sf and fs at 1.08 V and 0 C
+with passives wcs (sf_cold_low, fs_cold_low) and at 1.32 V and 70 C with passives bcs
+(sf_hot_high, fs_hot_high).
 
-| crossing | tone gain (dB) | ac gain (dB) | noise (uVrms) | hp (Hz) | lp (kHz) | PM (deg) | CMRR (dB) | leakage (fA) | branch min (nA) | x | shift (mV) | R_on x Cin / pulse (%) | pulse (ms) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | 39.774 | 39.835 | 2.495 | 0.0767 | 20.6 | 85.90 | 85.95 | 0.0020 | 457.7 | 0.301 | 0.044 | 1.96 | 268 |
-| ff_hot_low | 39.666 | 39.779 | 2.740 | 0.430 | 25.3 | 85.15 | 83.05 | 0.0009 | 490.4 | 0.304 | 0.014 | 4.14 | 30 |
-| ff_cold_high | 39.893 | 39.901 | 1.971 | 0.0045 | 32.7 | 83.92 | 87.05 | 0.0027 | 418.8 | 0.296 | 0.141 | 4.37 | 20 |
-| ss_cold_high | 39.909 | 39.912 | 2.050 | 0.00067 | 26.8 | 84.94 | 89.54 | 0.0188 | 417.8 | 0.296 | 0.396 | 1.46 | 349 |
-| ff_passives_wcs | 39.728 | 39.836 | 2.557 | 0.354 | 21.2 | 85.69 | 84.64 | 0.0090 | 491.8 | 0.303 | 0.015 | 2.57 | 47 |
-| ss_passives_bcs | 39.876 | 39.878 | 2.121 | 0.00081 | 31.8 | 84.29 | 87.30 | 0.0013 | 435.3 | 0.299 | 0.085 | 1.49 | 253 |
+That run composed its decks before two bench changes of the same day, so the switch and noise
+benches ran again at the ten crossings with the changed decks (R_on from S1's settled current,
+noise to 1 MHz): `signoff sim crossings/ascivo.toml switch noise --corner ... --samples 0 -j 4
+--out build/crossings_switch`. The columns R_on, R_on x Cin, pulse and wide noise come from that
+rerun; its in-band noise figures equal the first run's. At ff_cold_high the recovery bench's
+rising step stopped in the first run (doc/failures.md); its figures come from a rerun with the
+mended deck, `signoff sim crossings/ascivo.toml recovery --corner ff_cold_high --samples 0`.
 
-Every project and locked row that these benches feed is met at every crossing: gain at least
-39.666 dB (ff_hot_low, tone), noise at most 2.74 uVrms, high-pass corner at most 0.430 Hz, low-pass
-corner at least 20.6 kHz, phase margin at least 83.9 deg, nominal CMRR at least 83.0 dB, leakage at
-most 0.019 fA (ss_cold_high, the only crossing with gate current, 0.0069 fA), DC shift at most
-0.40 mV, R_on x Cin at most 4.4 % of the pulse, and no restore pulse from the 1 mV tone. The
-noise stretch row (3 uVrms, typical only) is not judged at the crossings. The shortest restore
-pulse, 20 ms at ff_cold_high, is 23 times the closed switch's R_on x Cin there. No block stopped
-working and no row was missed, so no crossing is kept as a row.
+| crossing | tone gain (dB) | ac gain (dB) | noise (uVrms) | noise to 1 MHz (uVrms) | hp (Hz) | lp (kHz) | PM (deg) | CMRR (dB) | PSRR (dB) | leakage (fA) | branch min (nA) | x |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 39.881 | 39.883 | 2.507 | 8.61 | 0.0609 | 20.2 | 85.84 | 90.53 | 87.95 | 0.0002 | 481.1 | 0.303 |
+| ff_hot_low | 39.835 | 39.850 | 2.752 | 9.49 | 0.374 | 24.7 | 85.13 | 85.41 | 93.45 | 0.0006 | 516.8 | 0.307 |
+| ff_cold_high | 39.919 | 39.919 | 1.969 | 8.24 | 0.0040 | 32.4 | 83.86 | 88.81 | 97.75 | 0.0048 | 414.7 | 0.295 |
+| ss_cold_high | 39.931 | 39.932 | 2.046 | 7.47 | 0.00058 | 26.5 | 84.84 | 92.11 | 93.77 | 0.0017 | 406.9 | 0.295 |
+| ff_passives_wcs | 39.882 | 39.894 | 2.565 | 8.56 | 0.310 | 20.8 | 85.67 | 86.19 | 98.37 | 0.0067 | 511.6 | 0.305 |
+| ss_passives_bcs | 39.904 | 39.904 | 2.117 | 8.28 | 0.00070 | 31.5 | 84.17 | 92.04 | 87.63 | 0.0004 | 427.3 | 0.298 |
+| sf_cold_low | 39.915 | 39.916 | 1.974 | 7.40 | 0.0020 | 26.6 | 84.91 | 91.53 | 91.62 | 0.0020 | 412.0 | 0.296 |
+| fs_cold_low | 39.910 | 39.910 | 2.010 | 7.43 | 0.00081 | 26.2 | 85.05 | 91.39 | 90.27 | 0.0024 | 441.0 | 0.300 |
+| sf_hot_high | 39.883 | 39.892 | 2.670 | 9.58 | 0.252 | 24.8 | 84.82 | 86.95 | 96.71 | 0.0014 | 469.1 | 0.301 |
+| fs_hot_high | 39.886 | 39.890 | 2.570 | 9.55 | 0.113 | 24.6 | 84.92 | 87.03 | 95.13 | 0.0041 | 499.6 | 0.304 |
 
-## Fast restore at the skewed-process crossings
+| crossing | vref (V) | vcm (V) | shift of gp, gn (mV) | out against vref (mV) | pulse (ms) | R_on (MOhm) | R_on x Cin / pulse (%) | recovery (s) | release step (mV) | pulses, falling / rising step |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 0.550 | 0.420 | 0.025 | 0.037 | 264.8 | 232.2 | 2.63 | 0.069 | 0.008 | 1 / 1 |
+| ff_hot_low | 0.541 | 0.464 | 0.010 | 0.031 | 39.1 | 43.5 | 3.33 | 0.013 | 0.471 | 1 / 1 |
+| ff_cold_high | 0.651 | 0.503 | 0.204 | 0.248 | 38.1 | 32.2 | 2.54 | 0.012 | 0.970 | 1 / 1 |
+| ss_cold_high | 0.659 | 0.458 | 1.324 | 1.268 | 344.6 | 226.5 | 1.97 | 0.086 | 0.046 | 1 / 1 |
+| ff_passives_wcs | 0.653 | 0.568 | 0.012 | 0.032 | 46.7 | 43.7 | 2.81 | 0.015 | 0.631 | 1 / 1 |
+| ss_passives_bcs | 0.546 | 0.353 | 0.029 | 0.007 | 250.5 | 221.0 | 2.65 | 0.120 | 0.010 | 1 / 1 |
+| sf_cold_low | 0.542 | 0.364 | 0.121 | 0.081 | 96.3 | 132.0 | 4.11 | 0.050 | 0.107 | 1 / 1 |
+| fs_cold_low | 0.537 | 0.387 | 0.296 | 0.340 | 168.8 | 80.1 | 1.42 | 0.033 | 0.201 | 1 / 1 |
+| sf_hot_high | 0.665 | 0.541 | 0.011 | 0.025 | 86.0 | 148.9 | 5.19 | 0.037 | 0.057 | 1 / 1 |
+| fs_hot_high | 0.659 | 0.562 | 0.028 | 0.047 | 115.4 | 67.9 | 1.77 | 0.020 | 0.548 | 1 / 1 |
 
-crossings/ascivo.toml also holds sf_cold_low and fs_cold_low (sf or fs, 1.08 V, 0 C, passives
-wcs) and sf_hot_high and fs_hot_high (sf or fs, 1.32 V, 70 C, passives bcs), where NMOS and PMOS
-part. `make crossings` does not run them yet. Switch bench, one run a corner,
-`signoff sim CONFIG switch --corner CORNER --samples 0` with crossings/ascivo.toml for the four
-crossings and signoff/ascivo.toml for the three corners, block schematic, 2026-12-26:
-
-| corner | pulse (ms) | R_on (MOhm) | R_on x Cin / pulse (%) | block supply (uA) |
-|---|---|---|---|---|
-| tt | 132.4 | 78.5 | 1.78 | 0.0574 |
-| slow_cold | 306.1 | 159.1 | 1.56 | 0.0476 |
-| fast_hot | 38.3 | 41.9 | 3.29 | 0.0673 |
-| sf_cold_low | 96.4 | 100.8 | 3.14 | 0.0550 |
-| fs_cold_low | 168.8 | 100.8 | 1.79 | 0.0608 |
-| sf_hot_high | 86.2 | 107.8 | 3.75 | 0.0541 |
-| fs_hot_high | 115.6 | 62.6 | 1.62 | 0.0608 |
-
-Before the timer clear was redrawn, fs_cold_low gave no pulse (doc/failures.md). Recovery at
-fs_cold_low (`signoff sim crossings/ascivo.toml recovery --corner fs_cold_low --samples 0`, OTA
-extracted): one restore of 168 ms for each step sign, output back within 20 mV of vref after
-0.031 s, release step 0.33 mV.
+The overload restore starts at every crossing: the switch bench's forced overload gives one pulse
+of 38 to 345 ms, and each 300 mV electrode step of either sign gives one restore, the output back
+within 20 mV of vref after 0.12 s at worst (ss_passives_bcs). At fs, 1.08 V, 0 C, where the block
+before the timer clear was redrawn gave no pulse at all (design review H1, doc/failures.md), the
+pulse runs 168.8 ms and the output is back after 0.033 s. Every project and locked row that these
+benches feed is met at every crossing: gain at least 39.835 dB (ff_hot_low, tone), noise at most
+2.75 uVrms, high-pass corner at most 0.374 Hz, low-pass corner at least 20.2 kHz, phase margin at
+least 83.9 deg, nominal CMRR at least 85.4 dB, supply rejection at least 87.6 dB, leakage at most
+0.0067 fA, DC shift at most 1.32 mV, output offset at most 1.27 mV, R_on x Cin at most 5.2 % of
+the pulse, release step at most 0.97 mV, and no restore pulse from the 1 mV tone. The noise
+stretch row (3 uVrms, typical only) is not judged at the crossings. No block stopped working and
+no row was missed once the recovery deck was mended, so no crossing is kept as a row.
 
 ## Channel model against the transistors
 
-`signoff sim signoff/ascivo.toml model ac --corner tt,slow_cold,fast_hot -j 4` on 2026-12-25.
-The model bench (model/bench.py) simulates the blocks at the corner, builds model/channel.py
-from them and runs a fresh .noise and .ac of the whole channel on transistors (OTA extracted,
-every other block on its schematic). Model figures come from the model; the other column comes
-from the transistors.
+`signoff sim signoff/ascivo.toml noise model --corner tt,slow_cold,fast_hot --samples 0 -j 2`
+(`make noise-plot`) on 2026-12-26, the channel with vref as a port and the level shifts. The model
+bench (model/bench.py) simulates the blocks at the corner, builds model/channel.py from them and
+runs a fresh .noise and .ac of the whole channel on transistors (OTA extracted, every other block
+on its schematic). Model figures come from the model; the other column comes from the
+transistors. The signoff run of the same day printed the same figures.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| input noise, transistors (uVrms) | 2.1687 | 2.0639 | 2.7347 |
-| input noise, model (uVrms) | 2.0808 | 1.9887 | 2.6495 |
-| noise_error_pct (row model_noise, at most 15) | 4.05 | 3.64 | 3.11 |
-| gain at 10 Hz, transistors / model (dB) | 39.885 / 39.893 | 39.892 / 39.900 | 39.810 / 39.820 |
-| high-pass corner, transistors / model (Hz) | 0.011396 / 0.011369 | 0.00066275 / 0.0006555 | 0.43141 / 0.43368 |
-| low-pass corner, transistors / model (kHz) | 26.40 / 24.88 | 26.42 / 24.94 | 25.48 / 23.85 |
-| share of the in-band noise power, model: input pairs / recycling mirrors / output mirror / pseudo-resistors (%) | 47.3 / 44.8 / 6.9 / 0.9 | 48.8 / 44.2 / 6.9 / 0.0 | 33.7 / 35.0 / 6.1 / 25.0 |
+| input noise, transistors (uVrms) | 2.1709 | 2.0607 | 2.7424 |
+| input noise, model (uVrms) | 2.0830 | 1.9853 | 2.6573 |
+| noise_error_pct (row model_noise, at most 15) | 4.05 | 3.66 | 3.10 |
+| gain at 10 Hz, transistors / model (dB) | 39.908 / 39.894 | 39.915 / 39.900 | 39.880 / 39.823 |
+| high-pass corner, transistors / model (Hz) | 0.009986 / 0.010108 | 0.00057568 / 0.00058122 | 0.37792 / 0.38648 |
+| low-pass corner, transistors / model (kHz) | 26.12 / 24.88 | 26.18 / 24.97 | 24.90 / 23.85 |
+| share of the in-band noise power, model: input pairs / recycling mirrors / output mirror / pseudo-resistors (%) | 47.2 / 44.8 / 7.0 / 0.9 | 48.9 / 44.2 / 6.8 / 0.0 | 33.4 / 34.7 / 6.4 / 25.3 |
+
+The same bench's noise runs, summed over the output's whole band (0.5 Hz to 1 MHz, output
+density over 100, noise.wide_in_uvrms): 8.28, 7.45 and 9.53 uVrms at tt, slow_cold and fast_hot.
 
 ## Model fault
 
 tests/faults/pseudo_res_short.patch draws both devices of the pseudo-resistor 1 um long instead
-of 10 um. The same command as above ran on a copy of the project with the patch applied, on
-2026-12-25, beside the clean run. Transistor figures come from the transistors (OTA extracted),
+of 10 um. `signoff sim signoff/ascivo.toml model ac --corner tt,slow_cold,fast_hot -j 4` ran on a
+copy of the project with the patch applied, on 2026-12-25, beside the clean run, on the channel
+before the level shift (output resting at the inputs' level, vref at a third of the supply); it
+has not been rerun on the centred channel, where the signoff run of 2026-12-26 again found the
+patched copy failing spec:hp_corner (its faults check, 2 of 2 passed). Transistor figures come from the transistors (OTA extracted),
 model figures from the model built by the model bench at the same corner.
 
 | figure | clean tt | clean fast_hot | patched tt | patched fast_hot |
@@ -93,12 +109,13 @@ patch as the [[fault]] that must fail spec:hp_corner.
 
 ## Synthetic ECG
 
-`make ecg` on 2026-12-25: `signoff sim signoff/ascivo.toml model cmrr --corner
-tt,slow_cold,fast_hot -j 2 --out build/ecg`, then `python3 model/ecg.py build/ecg/spec`. The
-channel at each corner is the model that the model bench of that run built from its block
-simulations (build/ecg/spec/model/CORNER/model.json). The CMRR is the worst of the cmrr row's 30
-mismatch samples at the same corner in that run (transistors, OTA extracted, every other block on
-its schematic). Every figure below is a model estimate from that run. 22 minutes on two cores.
+`make ecg` on 2026-12-26, on the channel with vref as a port and the level shifts: `signoff sim
+signoff/ascivo.toml model cmrr --corner tt,slow_cold,fast_hot -j 2 --out build/ecg`, then
+`python3 model/ecg.py build/ecg/spec`. The channel at each corner is the model that the model
+bench of that run built from its block simulations (build/ecg/spec/model/CORNER/model.json). The
+CMRR is the worst of the cmrr row's 30 mismatch samples at the same corner in that run
+(transistors, OTA extracted, every other block on its schematic). Every figure below is a model
+estimate from that run.
 
 The input is 60 s of the dynamical ECG model of McSharry, Clifford, Tarassenko and Smith ("A
 dynamical model for generating synthetic electrocardiogram signals", section II) at a fixed
@@ -123,27 +140,54 @@ the electrodes.
 
 | figure (model estimate) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| output noise, 0.5 to 250 Hz, transient (uVrms) | 201.6 | 192.8 | 244.4 |
-| the same referred to the input (uVrms) | 2.041 | 1.950 | 2.614 |
-| input noise, the model's density integrated (uVrms) | 2.081 | 1.989 | 2.650 |
-| residual 50 Hz at the output (uVrms) | 77.11 | 92.96 | 87.56 |
-| worst CMRR used, cmrr row (dB) | 79.14 (sample 22) | 77.52 (sample 17) | 77.97 (sample 22) |
-| R-wave amplitude error (%) | -1.13 | -1.14 | -1.81 |
+| output noise, 0.5 to 250 Hz, transient (uVrms) | 201.8 | 192.4 | 247.1 |
+| the same referred to the input (uVrms) | 2.043 | 1.947 | 2.621 |
+| input noise, the model's density integrated (uVrms) | 2.083 | 1.985 | 2.657 |
+| residual 50 Hz at the output (uVrms) | 116.0 | 127.1 | 127.9 |
+| worst CMRR used, cmrr row (dB) | 75.60 (sample 27) | 74.80 (sample 27) | 74.68 (sample 27) |
+| R-wave amplitude error (%) | -1.136 | -1.14 | -1.485 |
 
-The transient noise of this draw lies 1.4 to 2.0 % under the integral of the density it was
-shaped to. The R-wave error follows the model's gain at 10 Hz, which is 1.22, 1.15 and 2.05 %
-under 100. A check outside the target, with a flat gain of that size in place of the transfer,
-gives those errors on the same record, so the band shape moves the R wave by only +0.09, +0.01
-and +0.25 % (the most at fast_hot, with its 0.43 Hz high-pass corner). The residual 50 Hz is 0.78 to 0.94 uVrms referred
-to the input. doc/ecg_model.png shows three beats of the output at each corner, noise and 50 Hz
-included, beside 100 times the electrode signal.
+The transient noise of this draw lies 1.4 to 1.9 % under the integral of the density it was
+shaped to. The R-wave error lies near the model's gain deficit at 10 Hz, 1.21, 1.14 and 2.02 %
+under 100; the rest, +0.08, +0.00 and +0.53 % by difference, is the band shape, the most at
+fast_hot with its 0.39 Hz high-pass corner (model). A check with a flat gain in place of the
+transfer ran on the channel before the level shift only and was not repeated. The residual 50 Hz
+is 1.16 to 1.28 uVrms referred to the input. doc/ecg_model.png shows three beats of the output at
+each corner, noise and 50 Hz included, beside 100 times the electrode signal.
 
 ![synthetic ECG at the three corners](ecg_model.png)
+
+## Sign-off runs
+
+.ci/run on a clean clone of commit e7ab69c on 2026-12-26, with an empty HOME and signoff/pending
+empty (the channel with vref as a port and the level shifts): unit tests, then `signoff run` on
+both configurations, which ended SIGNOFF PASS. 20.9 minutes on eight cores, 117 CPU-minutes
+(the user time of `time`). The clone stood outside the project's folder, so there was no
+../shared/lock beside it and the lock item was not applicable in that run.
+
+- trfc_ota: DRC, LVS, pex, spec (4 of 4 items) and the layout fault passed. Phase margin on
+  Magic's extracted netlist 84.85 / 85.03 / 84.90 deg (tt / slow_cold / fast_hot).
+- ascivo: spec (23 of 23 items) and both faults passed; spec took 1124 s. Worst figures, OTA
+  extracted and every other block on its schematic (the switch rows on the restore block alone):
+  recorded gain 39.87 dB, gain 39.88 dB, noise 2.74 uVrms (2.17 at tt), high-pass corner
+  0.378 Hz, low-pass corner 24.9 kHz, phase margin 84.86 deg, CMRR 74.7 dB over 30 samples,
+  supply 8.22 uA, startup 15.7 ms, model against transistors 4.05 %, output-branch current
+  344 nA, leakage 0.0057 fA, restore offset 0.60 mV, output offset 2.68 mV, supply rejection
+  88.7 dB, THD of the 3 mV input 0.36 % at the settled level (fast_hot), switch settling 4.0 %,
+  restore supply 0.057 uA, recovery 0.149 s, release step 0.76 mV, no false restore from the
+  1 mV tone or the 3 mV input. signoff notes that 5 of the 90 cmrr and offset samples took an
+  operating point from ngspice's transient fallback (doc/failures.md).
+
+The first run of the day, on commit bd83fbb (before the linear, switch, noise and recovery
+bench changes of that day), failed spec: linear_3mv had no value at slow_cold, where the
+pseudo-resistor scan stopped with "timestep too small" (doc/failures.md); every other row was
+met. 19.6 minutes, 102 CPU-minutes.
 
 ## Release runs
 
 `signoff run signoff/trfc_ota.toml --release` and `signoff run signoff/ascivo.toml --release`
-ran on 2026-12-25 on commit 9249199, with signoff/pending empty. Both ended SIGNOFF PASS.
+ran on 2026-12-25 on commit 9249199, the channel before the level shift, with signoff/pending
+empty. Both ended SIGNOFF PASS.
 
 - trfc_ota: lock, DRC, LVS, pex, spec (4 of 4 items) and the layout fault passed in 66 s on
   three cores. Phase margin on Magic's extracted netlist 84.92 deg at worst.
@@ -157,7 +201,11 @@ ran on 2026-12-25 on commit 9249199, with signoff/pending empty. Both ended SIGN
   0.53 mV, no false restore. signoff notes that cmrr, offset and switch runs at fast_hot took an
   operating point from ngspice's transient fallback (doc/failures.md).
 
-## Linear input range
+## Linear input range (the channel before the level shift)
+
+These runs are of the channel before the level shift, with the output resting at the inputs'
+level, vref at a third of the supply; they are the figures that forced the level shift. `make
+linearity` has not been rerun on the centred channel, whose row linear_3mv is in the signoff run.
 
 benches/linearity.sp drives 10 Hz differential tones of 1.0 to 5.8 mV peak through the electrode
 model into the channel (transistors, OTA extracted), 2 s a run from the checked DC point, and
