@@ -170,11 +170,11 @@ xclatedelayed late_delayed vss cap_cmim w=26u l=26u
 
 * ON LEVEL OF THE PMOS SWITCHES
 * A replica of the switch sets the closed gate, so that the closed switch is UT over a fixed
-* current: 79 MOhm at tt, 42 MOhm at fast_hot (switch bench, source at vcm, 1 mV across). The
-* follower loop that S2 closes has 6 deg of phase margin near 1 MOhm and 57 deg at 40 MOhm (59 deg
-* at fast_hot with fb from a 10 nA source follower), and the gate on vss would give 0.9 MOhm at tt.
-* At slow_cold, vcm at 0.30 V, the replica's gate rests near vss and the switch is 159 MOhm, 4.8 ms
-* with Cin against a 306 ms pulse.
+* current: 90 MOhm at tt, 44 MOhm at fast_hot (switch bench, source at vcm, 1 mV across, from the
+* settled current). The follower loop that S2 closes has 6 deg of phase margin near 1 MOhm and
+* 57 deg at 40 MOhm (59 deg at fast_hot with fb from a 10 nA source follower), and the gate on vss
+* would give 0.9 MOhm at tt. At slow_cold, vcm at 0.35 V, the replica's gate rests near vss and the
+* switch is 412 MOhm, 12.4 ms with Cin against a 306 ms pulse.
 xmonref switch_on switch_on vcm vcm sg13_hv_pmos w=40u l=0.4u ng=10 ; five xms1, so that xms1 passes 1/5 of the sink current
 xmonsink1 switch_on nbias switch_on_foot vss sg13_lv_nmos w=0.15u l=10u ; 1.4 nA at tt, 3.3 nA at fast_hot
 xmonsink2 switch_on_foot nbias vss vss sg13_lv_nmos w=0.15u l=10u

@@ -89,9 +89,10 @@ def test_falling_frequencies_fail(tmp_path):
 
 # AN OUTPUT SPECTRUM REFERRED TO THE INPUT
 def test_divide_refers_output_noise_to_the_input(tmp_path):
-    # 10 uV/rtHz at the output over a gain of 100 is 100 nV/rtHz: 1.5796 uVrms over 0.5 to 250 Hz
+    # 100 nV/rtHz divided by 0.01 is 10 uV/rtHz: 157.96 uVrms over 0.5 to 250 Hz, 100 times the plain figure
     result = run(CASES / "flat_100nv.txt", "--divide", 0.01)
     assert result.stdout.splitlines()[0] == "vn_uvrms = 157.9557"
+    # 10 uV/rtHz at the output over a gain of 100 is 100 nV/rtHz at the input, summed to 1 MHz
     flat = tmp_path / "flat_output.txt"
     frequency = np.logspace(-2, 6, 161)
     np.savetxt(flat, np.column_stack([frequency, np.full_like(frequency, 10e-6)]))
