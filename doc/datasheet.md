@@ -4,7 +4,9 @@ Ascivo amplifies the difference of two ECG electrodes by 40 dB between a sub-her
 corner and about 25 kHz, with an input-referred noise near 2 uVrms from 0.5 to 250 Hz. The channel
 runs from 1.08 to 1.32 V and 0 to 70 C on IHP SG13G2 and draws 8.2 uA at 1.2 V including its 1 uA
 bias current. Its output rests at vref, a port at half the supply, and a fast-restore block brings
-the input nodes back within 0.15 s after power-up or a 300 mV electrode step. The channel's
+the input nodes back after power-up or an overload; the channel records again once its switches
+open, 117 / 307 / 36 ms after a 1 ms vdd ramp and after a pulse of 132 / 306 / 38 ms on an
+overload (tt / slow_cold / fast_hot, Fast restore). The channel's
 figures here come from `signoff run signoff/ascivo.toml` on 2026-12-26 (SIGNOFF PASS) with the OTA
 on the extracted netlist of its drawn core (layout/trfc_ota.py, Magic extraction with parallel
 fingers merged, `make extracted`) and every other block on its schematic; the column "source"
@@ -102,6 +104,12 @@ block alone, schematic). The rows above "project rows" are the specification's (
 | closed S1, R_on from its settled current (MOhm) | | 90 | 412 | 44 | schematic |
 | R_on x Cin against the restore pulse (%) | at most 20 | 2.0 | 4.0 | 3.4 | schematic |
 | restore block's supply current (uA) | at most 0.5 at tt | 0.057 | | | schematic |
+
+The start-up and recovery rows are reached while the restore still holds S1 and S2 closed (their
+figures are shorter than the release and the pulse at every corner). While S2 is closed it
+shunts Cf: two switches in series, each at S1's R_on of 44 to 412 MOhm, across 300 fF put the
+feedback's high-pass corner above 600 Hz (hand estimate), so the channel does not amplify the
+ECG band; it records from the switches' release (Fast restore).
 
 The stretch row (noise at most 3 uVrms at tt) is met at 2.17 uVrms. The noise runs keep the
 electrode resistors noiseless; their own noise over the band is about 0.3 uVrms (4kT of
@@ -342,6 +350,14 @@ the LU.b and wide-line space rules (layout/check_rules.py) at zero. The picture 
 - The high-pass corner spreads from 0.00058 Hz (slow_cold) to 0.38 Hz (fast_hot), which follows the
   off current of the pseudo-resistor. Small steps that stay within the overload thresholds settle
   with that time constant (240 s at slow_cold); only an overload or power-up starts a restore.
+- The restore's delay runs from the supply detector's threshold, so vdd must reach its final value
+  well within that delay (the switches open 36 ms after the end of a 1 ms ramp at fast_hot, the
+  shortest). Every start-up figure is for a 1 ms ramp. A 1 s ramp fails: the switches open while
+  vdd still rises, and out stays further from vref than the start-up row's 20 mV. At tt they open
+  with vdd at 0.77 V; vref and vcm keep rising while gp and gn stay, and 0.6 s after the ramp out
+  is 54 mV above vref and gp 186 mV below vcm. out stays within the overload thresholds, so no
+  restore starts, and the offset settles only as a small step does (one-off run of the startup
+  bench at tt, its vdd source ramped linearly over 1 s, OTA extracted, 2026-12-27).
 - Against vss the output rejects the supply by only 46 dB, because vref is half the supply; the
   sampling stage must read out against vref.
 - The output's noise over its whole band is about four times the in-band noise; the sampling stage
