@@ -352,12 +352,12 @@ the LU.b and wide-line space rules (layout/check_rules.py) at zero. The picture 
   with that time constant (240 s at slow_cold); only an overload or power-up starts a restore.
 - The restore's delay runs from the supply detector's threshold, so vdd must reach its final value
   well within that delay (the switches open 36 ms after the end of a 1 ms ramp at fast_hot, the
-  shortest). Every start-up figure is for a 1 ms ramp. A 1 s ramp fails: the switches open while
-  vdd still rises, and out stays further from vref than the start-up row's 20 mV. At tt they open
-  with vdd at 0.77 V; vref and vcm keep rising while gp and gn stay, and 0.6 s after the ramp out
-  is 54 mV above vref and gp 186 mV below vcm. out stays within the overload thresholds, so no
-  restore starts, and the offset settles only as a small step does (one-off run of the startup
-  bench at tt, its vdd source ramped linearly over 1 s, OTA extracted, 2026-12-27).
+  shortest). Every start-up figure is for a 1 ms ramp. A 1 s ramp fails at tt: the switches open
+  while vdd still rises, at 0.77 V, and vref and vcm keep rising with vdd while gp and gn do not
+  follow; 0.6 s after the ramp out is 54 mV above vref, further than the start-up row's 20 mV, and
+  gp 186 mV below vcm. out stays within the overload thresholds, so no restore starts; the run did
+  not follow the offset further (one-off run of the startup bench at tt, its vdd source ramped
+  linearly over 1 s, OTA extracted, 2026-12-27; other corners not run with this ramp).
 - Against vss the output rejects the supply by only 46 dB, because vref is half the supply; the
   sampling stage must read out against vref.
 - The output's noise over its whole band is about four times the in-band noise; the sampling stage
