@@ -25,8 +25,8 @@ extracted: layout
 layout-png: layout
 	$(KLAYOUT) -r layout/render.py -rd gds=build/layout/trfc_ota.gds -rd png=doc/trfc_ota_layout.png
 
-# recorded tone at tt, with a plot of the output
-record: netlists
+# recorded tone at tt, OTA on its extracted netlist, with a plot of the output
+record: netlists extracted
 	signoff sim signoff/ascivo.toml tone --corner tt
 	$(PYTHON) scripts/plot_tone.py $(TONE_RUN)/tone_out.txt build/tone_tt.png
 
